@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := tswitch cap_array dac_driver drive_switch comparator
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PYTHON ?= python3
+CONFIG := signoff/jackdaw.toml
+
+.PHONY: all netlist cosim check blocks clean
+.DELETE_ON_ERROR:
+
+all: netlist cosim
+	signoff sim $(CONFIG) conversion --corner tt
+
+netlist: $(NETLISTS)
+
+# xschem leaves a half-written netlist and exits 0 when a symbol is missing
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@! grep -qi 'error\|not found' $@.log || { cat $@.log; rm -f $@; exit 1; }
+	@grep -q '^\*\*\.ends' $@ || { echo "$@: no .ends"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+cosim: build/cosim/sar_cosim.so
+
+# vlnggen names the library after the first .v file and wants an empty folder
+build/cosim/sar_cosim.so: rtl/sar_cosim.v rtl/sar_logic.sv
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen ../../rtl/sar_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }

@@ -1,0 +1,53 @@
+* converter testbench around cdc_core, shared by the conversion and power benches
+* the including deck sets p_mmhg and defines the model sar_logic (d_cosim)
+.param period={1/1.1k}
+.param edge=10n
+
+* supplies and references with their source impedance
+vvdda vdda_s 0 {vdd}
+rvdda vdda_s vdda 10
+vvddd vddd_s 0 {vdd}
+rvddd vddd_s vddd 10
+vvref vref_s 0 {vref}
+rvref vref_s vref 1k
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 10k
+
+* clock starts high in cycle 0, so sampling ends on the first falling edge
+vclk clk_s 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+rclk clk_s clk_in 1k
+xclkbuf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_2
+vrst rst_s 0 pwl(0 0 50u 0 {50u+edge} {vdd})
+rrst rst_s rst_in 1k
+xrstbuf rst_in 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
+
+* sensor and converter
+xsensor x drvs 0 sensor p_mmhg={p_mmhg}
+xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ comp vref vcm vdda vddd 0 cdc_core
+
+* logic through d_cosim
+ain [clk rst_n comp] [clk_d rst_d comp_d] to_digital
+.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+alogic [clk_d rst_d comp_d] [sample_d drive_d compen_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d
++ dac1_d dac0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d] sar_logic
+aout [sample_d drive_d compen_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d]
++ [sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] to_analog
+acode [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
++ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+
+* the readout pins only carry the code to the measurements
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cvalid valid 0 10f
+
+.option gmin=1e-15 abstol=1e-15 vntol=1e-6

@@ -1,0 +1,84 @@
+"""Conversion bench: five whole-circuit transients, one a pressure, and the host's fit through them."""
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+from . import codes, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 1.1e3
+BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+
+DECK = """* conversion at {pressure} mmHg
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/cdac.spice"
+.include "{root}/spice/cdc_core.spice"
+.include "{root}/benches/sensor.spice"
+.param p_mmhg={pressure}
+.model sar_logic d_cosim simulation="./sar_cosim.so"
+.include "{root}/benches/harness.spice"
+
+* one conversion after reset, read on the next cycle 0
+.tran 1u {stop} 0 {max_step}
+{measures}
+.meas tran y_min min v(xcore.xcdac.y) from={hold} to={end}
+.meas tran y_max max v(xcore.xcdac.y) from={hold} to={end}
+.meas tran x_min min v(x) from={hold} to={end}
+.meas tran x_max max v(x) from={hold} to={end}
+.end
+"""
+
+
+def deck(pressure, header, netlist, max_step):
+    read = 11.25 * PERIOD
+    measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + ["valid"])
+    return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD:.6e}",
+                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + 1e-6:.6e}", end=f"{11 * PERIOD:.6e}")
+
+
+def convert(pressure, folder, header, netlist, supply, library, max_step="2u"):
+    """Run one conversion and return its code and the extremes of X and Y."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(library, folder / "sar_cosim.so")
+    path = folder / "conversion.sp"
+    path.write_text(deck(pressure, header, netlist, max_step))
+    text = ngspice.run(path, folder / "conversion.log")
+    found = ngspice.values(text, BITS + ["valid", "y_min", "y_max", "x_min", "x_max"])
+    if codes.code_from_bits([found["valid"]], supply) != 1:
+        raise ngspice.SimulationError(f"{pressure} mmHg: no valid code when it is read")
+    return codes.code_from_bits([found[name] for name in BITS], supply), found
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, supply = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    library = ROOT / "build/cosim/sar_cosim.so"
+    if not library.exists():
+        sys.exit(f"{library} is missing: run make cosim")
+
+    results, lowest_y, highest_y = [], [], []
+    for pressure in codes.PRESSURES_MMHG:
+        code, found = convert(pressure, folder / f"p{pressure}", header, netlist, supply, library)
+        results.append(code)
+        lowest_y.append(found["y_min"])
+        highest_y.append(found["y_max"])
+        print(f"code_{pressure}mmhg = {code}")
+        print(f"x_swing_{pressure}mmhg_mv = {1e3 * (found['x_max'] - found['x_min']):.3f}")
+        sys.stdout.flush()
+
+    errors = codes.fit_errors(codes.PRESSURES_MMHG, results)
+    for pressure, error in zip(codes.PRESSURES_MMHG, errors):
+        print(f"error_{pressure}mmhg_lsb = {error:.4f}")
+    print(f"y_lowest_v = {min(lowest_y):.4f}")
+    print(f"y_highest_v = {max(highest_y):.4f}")
+    print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"conversion: {error}")

@@ -1,0 +1,59 @@
+"""Droop of the floating nodes in LSB, from the drift that the droop deck measures.
+
+A node's droop is its drift over the hold divided by its own step when the LSB toggles.
+Z has no step of its own: it moves the comparator threshold, so it is divided by the step at X.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import ngspice
+
+COPIES = ("t", "plain")
+CASES = ("lo", "hi")
+NODES = ("x", "y", "z")
+HOLDS = ("10ms", "100ms")
+STEP_OF = {"x": "lsb_x", "y": "lsb_y", "z": "lsb_x"}
+
+
+def names():
+    drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in COPIES for case in CASES for node in NODES for hold in HOLDS]
+    return drifts + sorted(set(STEP_OF.values()))
+
+
+def droops(found):
+    """Droop in LSB for every copy, case, node and hold time."""
+    for step in set(STEP_OF.values()):
+        if found[step] <= 0:
+            raise ValueError(f"{step} = {found[step]:.3g} V: the LSB step must be positive")
+    return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[STEP_OF[node]]
+            for copy in COPIES for case in CASES for node in NODES for hold in HOLDS}
+
+
+def worst(table, copy, hold):
+    """The largest droop of one copy over one hold time, and where it is."""
+    picks = {key: value for key, value in table.items() if key[0] == copy and key[3] == hold}
+    if not picks:
+        raise ValueError(f"no droop for copy {copy} over {hold}")
+    key = max(picks, key=picks.get)
+    return picks[key], key
+
+
+def main():
+    text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
+    ngspice.check(text, "droop run")
+    table = droops(ngspice.values(text, names()))
+    for (copy, case, node, hold), value in sorted(table.items()):
+        print(f"droop_{copy}_{case}_{node}_{hold}_lsb = {value:.4f}")
+    for figure, copy, hold in (("droop_lsb", "t", "10ms"), ("droop_100ms_lsb", "t", "100ms"), ("droop_plain_lsb", "plain", "10ms")):
+        value, (_, case, node, _) = worst(table, copy, hold)
+        print(f"{figure} = {value:.4f}")
+        print(f"{figure} is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        sys.exit(f"droop: {error}")

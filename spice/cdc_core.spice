@@ -1,0 +1,38 @@
+* jackdaw-cdc analog macro
+.subckt cdc_core x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ comp vref vcm vdda vddd vss
+
+* logic pin buffers on vddd
+xbclk clk vss vss vddd vddd clk_i sky130_fd_sc_hd__clkbuf_1
+xbrst rst_n vss vss vddd vddd rst_i sky130_fd_sc_hd__buf_1
+xbsample sample vss vss vddd vddd sample_i sky130_fd_sc_hd__buf_2
+xisample sample_i vss vss vddd vddd sampleb_i sky130_fd_sc_hd__inv_2
+xbdrive drive vss vss vddd vddd drive_i sky130_fd_sc_hd__buf_1
+xbcompen compen vss vss vddd vddd compen_i sky130_fd_sc_hd__buf_1
+xbdac9 dac9 vss vss vddd vddd d9 sky130_fd_sc_hd__buf_1
+xbdac8 dac8 vss vss vddd vddd d8 sky130_fd_sc_hd__buf_1
+xbdac7 dac7 vss vss vddd vddd d7 sky130_fd_sc_hd__buf_1
+xbdac6 dac6 vss vss vddd vddd d6 sky130_fd_sc_hd__buf_1
+xbdac5 dac5 vss vss vddd vddd d5 sky130_fd_sc_hd__buf_1
+xbdac4 dac4 vss vss vddd vddd d4 sky130_fd_sc_hd__buf_1
+xbdac3 dac3 vss vss vddd vddd d3 sky130_fd_sc_hd__buf_1
+xbdac2 dac2 vss vss vddd vddd d2 sky130_fd_sc_hd__buf_1
+xbdac1 dac1 vss vss vddd vddd d1 sky130_fd_sc_hd__buf_1
+xbdac0 dac0 vss vss vddd vddd d0 sky130_fd_sc_hd__buf_1
+xbcomp comp_i vss vss vddd vddd comp sky130_fd_sc_hd__buf_1
+
+* the comparator evaluates only in the low phase while compen is high
+xstrobe clk_i compen_i vss vss vddd vddd strobe sky130_fd_sc_hd__and2b_1
+
+xdrive drive_i drvs drvr vref vdda vss drive_switch
+xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vss dac_driver
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample_i sampleb_i vdda vss cdac
+xcomp x z strobe rst_i comp_i vdda vss comparator
+
+* estimated wire loads until the core is drawn
+cw_strobe strobe vss 5f
+cw_sample sample_i vss 10f
+cw_sampleb sampleb_i vss 10f
+cw_drvr drvr vss 20f
+cw_comp comp_i vss 3f
+.ends
