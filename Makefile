@@ -23,6 +23,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -qi 'error\|not found' $@.log || { cat $@.log; rm -f $@; exit 1; }
 	@grep -q '^\*\*\.ends' $@ || { echo "$@: no .ends"; rm -f $@; exit 1; }
 
+check: netlist cosim
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
 clean:
 	rm -rf build
 

@@ -12,12 +12,18 @@ module sar_logic (
     output logic       valid
 );
 
+    // Every register resets to zero, and the start vector is applied by an output
+    // inversion, so the all-zero state that Verilator starts from is the reset state
+    // even when rst_n never falls in the co-simulation.
     localparam logic [9:0] START = 10'b00000_10000;
 
     logic [9:0] trial;
-    logic       sample_rise;
-    logic       sample_fall;
+    logic [9:0] plates;
+    logic       sample_end;
+    logic       sample_done;
     logic [9:0] decided;
+
+    assign dac = plates ^ START;
 
     // trial is one-hot on the bit under test and zero in cycle 0
     assign decided = comp ? dac : dac & ~trial;
@@ -25,47 +31,47 @@ module sar_logic (
     // conversion steps
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trial       <= '0;
-            sample_rise <= 1'b1;
-            drive       <= 1'b0;
-            compen      <= 1'b0;
-            dac         <= START;
-            code        <= '0;
-            valid       <= 1'b0;
+            trial      <= '0;
+            plates     <= '0;
+            sample_end <= 1'b0;
+            drive      <= 1'b0;
+            compen     <= 1'b0;
+            code       <= '0;
+            valid      <= 1'b0;
         end else if (trial == '0) begin
             // Stay in cycle 0 until its falling edge has ended the sample. This only
             // happens when rst_n is released while the clock is low.
-            if (!sample_fall) begin
-                trial       <= 10'b10000_00000;
-                sample_rise <= 1'b0;
-                drive       <= 1'b1;
-                compen      <= 1'b1;
-                dac         <= 10'b10000_00000;
-                valid       <= 1'b0;
+            if (sample_done) begin
+                trial      <= 10'b10000_00000;
+                plates     <= 10'b10000_00000 ^ START;
+                sample_end <= 1'b1;
+                drive      <= 1'b1;
+                compen     <= 1'b1;
+                valid      <= 1'b0;
             end
         end else if (trial[0]) begin
-            trial       <= '0;
-            sample_rise <= 1'b1;
-            drive       <= 1'b0;
-            compen      <= 1'b0;
-            dac         <= START;
-            code        <= decided;
-            valid       <= 1'b1;
+            trial      <= '0;
+            plates     <= '0;
+            sample_end <= 1'b0;
+            drive      <= 1'b0;
+            compen     <= 1'b0;
+            code       <= decided;
+            valid      <= 1'b1;
         end else begin
-            trial <= trial >> 1;
-            dac   <= decided | (trial >> 1);
+            trial  <= trial >> 1;
+            plates <= (decided | (trial >> 1)) ^ START;
         end
     end
 
     // sample release on the falling edge
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            sample_fall <= 1'b1;
+            sample_done <= 1'b0;
         else
-            sample_fall <= trial[0];
+            sample_done <= !trial[0];
     end
 
     // Only one of the two terms moves at any edge, so sample cannot glitch.
-    assign sample = sample_rise & sample_fall;
+    assign sample = !(sample_end || sample_done);
 
 endmodule

@@ -5,6 +5,7 @@ module sar_logic_tb;
     localparam integer HALF = 454_545;
     localparam integer SETTLE = 1_000;
     localparam integer COMPARE = 2_000;
+    localparam real WINDOW = 100.0;
     localparam logic [9:0] START = 10'b00000_10000;
 
     logic       clk = 1'b0;
@@ -65,8 +66,8 @@ module sar_logic_tb;
     logic       ref_valid = 1'b0;
     integer     conversions = 0;
     integer     last_code = -1;
-    time        rise_time = -1;
-    time        fall_time = -1;
+    realtime    rise_time = -1.0e12;
+    realtime    fall_time = -1.0e12;
 
     always @(negedge rst_n) begin
         cycle = 0;
@@ -77,13 +78,13 @@ module sar_logic_tb;
     end
 
     always @(negedge clk) begin
-        fall_time = $time;
+        fall_time = $realtime;
         if (rst_n === 1'b1 && cycle == 0)
             fell = 1'b1;
     end
 
     always @(posedge clk) begin
-        rise_time = $time;
+        rise_time = $realtime;
         if (rst_n === 1'b1) begin
             if (cycle == 0) begin
                 if (fell) begin
@@ -131,14 +132,16 @@ module sar_logic_tb;
     end
 
     // edge rules
-    // Each change is checked on its own event, so a zero-width pulse counts twice.
+    // A change up to WINDOW after an edge belongs to that edge, so the bench also
+    // runs on a netlist with cell delays. Each change is its own event, so a pulse
+    // shows as a rise and a fall.
     always @(sample) begin
         if (rst_n === 1'b1 && sample !== 1'bx) begin
-            if ($time == rise_time)
+            if ($realtime - rise_time < WINDOW)
                 check(sample === 1'b1 && cycle == 0,
                       $sformatf("sample went %b at the cycle %0d rising edge", sample, cycle));
             else
-                check($time == fall_time && sample === 1'b0,
+                check($realtime - fall_time < WINDOW && sample === 1'b0,
                       $sformatf("sample went %b away from a falling edge", sample));
         end
     end
@@ -146,6 +149,11 @@ module sar_logic_tb;
     always @(drive or compen) begin
         if (rst_n === 1'b1)
             check(clk === 1'b1, $sformatf("drive %b compen %b changed with the clock low", drive, compen));
+    end
+
+    always @(posedge compen) begin
+        if (rst_n === 1'b1)
+            check(cycle != 0, "compen rose in cycle 0");
     end
 
     // unknown outputs
@@ -198,7 +206,7 @@ module sar_logic_tb;
         @(negedge clk);
         #(HALF / 2);
         rst_n = 1'b0;
-        #1;
+        #SETTLE;
         expect_reset_state();
         #(HALF / 4);
         rst_n = 1'b1;
@@ -210,7 +218,7 @@ module sar_logic_tb;
         wait (cycle == 3);
         #(HALF / 3);
         rst_n = 1'b0;
-        #1;
+        #SETTLE;
         expect_reset_state();
         #(HALF / 3);
         rst_n = 1'b1;

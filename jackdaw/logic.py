@@ -1,0 +1,91 @@
+"""Logic bench: the self-checking Icarus testbench on the RTL and on the synthesised netlist."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests/logic/sar_logic_tb.sv"
+RTL = ROOT / "rtl/sar_logic.sv"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBERTY = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def require(*tools):
+    if missing := [tool for tool in tools if shutil.which(tool) is None]:
+        raise BenchError(f"{', '.join(missing)} is not installed")
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the bench printed {name} {len(found)} times")
+    return int(found[0])
+
+
+def run_bench(folder, sources, defines=()):
+    """Build and run the testbench; returns (passed, failed, reset unknowns) and the output."""
+    require("iverilog", "vvp")
+    image = Path(folder) / "sar_logic_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog failed:\n" + build.stdout + build.stderr)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=600)
+    output = run.stdout + run.stderr
+    summary = SUMMARY.findall(output)
+    if len(summary) != 1:
+        raise BenchError("the bench printed no summary line:\n" + output[-2000:])
+    passed, failed = map(int, summary[0])
+    if passed == 0:
+        raise BenchError("the bench checked nothing")
+    if failed == 0 and run.returncode != 0:
+        raise BenchError(f"vvp exit code {run.returncode} with no failure counted:\n" + output[-2000:])
+    return passed, failed, figure(output, "reset_unknowns"), output
+
+
+def synthesise(folder):
+    """The logic mapped onto sky130_fd_sc_hd, as a Verilog netlist."""
+    require("yosys")
+    if not LIBERTY.is_file():
+        raise BenchError(f"{LIBERTY} is missing")
+    netlist = Path(folder) / "sar_logic.v"
+    script = (f"read_liberty -lib {LIBERTY}; read_slang {RTL}; synth -top sar_logic; "
+              f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean; "
+              f"check -assert; write_verilog -noattr {netlist}")
+    done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError("yosys failed:\n" + done.stdout + done.stderr)
+    return netlist
+
+
+def gate_level(folder):
+    netlist = synthesise(folder)
+    # unit delays put every output change a few nanoseconds after its edge
+    models = [CELLS / "verilog/primitives.v", CELLS / "verilog/sky130_fd_sc_hd.v"]
+    return run_bench(folder, [BENCH, netlist, *models], ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+
+
+def main():
+    with tempfile.TemporaryDirectory() as scratch:
+        rtl = run_bench(scratch, [BENCH, RTL])
+        gates = gate_level(scratch)
+    for name, (passed, failed, unknowns, _) in (("rtl", rtl), ("gates", gates)):
+        print(f"{name}: {passed} checks passed, {failed} failed, {unknowns} outputs unknown after reset")
+    print(f"failures = {rtl[1] + gates[1]}")
+    print(f"reset_unknowns = {rtl[2] + gates[2]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"logic: {error}")
