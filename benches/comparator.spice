@@ -1,5 +1,8 @@
 comparator: decisions at +-1 mV, output hold, delay, energy and leakage
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6
+* gear and a tight reltol are needed, because with the defaults ngspice flips the output latch
+* spuriously on a long time step with no input moving
+.option method=gear reltol=1e-4
 
 .param period={1/1.1k}
 .param half={period/2}
@@ -31,46 +34,83 @@ xdut inp inn clk rst_n out vdda 0 comparator
 xload out 0 0 vddd vddd out_buffered sky130_fd_sc_hd__buf_1
 cwire out_buffered 0 5f
 
+* reference level for the output, not part of the circuit
+vthreshold threshold 0 {vdd/2}
+
 .tran 10n {3*period+half} 0 2u
 
+.control
+run
+let period = 1/1.1k
+let half = period/2
+let supply = v(supply)[0]
+let threshold = v(threshold)[0]
+
 * decisions, cycle 0 at +1 mV from clear, cycle 1 at -1 mV, cycle 2 at +1 mV
-.meas tran decide_pos_v find v(out) at={2*half-20u}
-.meas tran decide_neg_v find v(out) at={period+2*half-20u}
-.meas tran decide_pos_again_v find v(out) at={2*period+2*half-20u}
+let at_0 = period - 20u
+let at_1 = 2*period - 20u
+let at_2 = 3*period - 20u
+meas tran decide_pos_v find v(out) at=$&at_0
+meas tran decide_neg_v find v(out) at=$&at_1
+meas tran decide_pos_again_v find v(out) at=$&at_2
+
+* out crosses mid-rail exactly three times in a clean run
+let extra_cross = 0
+meas tran extra_cross when v(out)=v(threshold) cross=4
+if extra_cross > 0
+  echo "Error: out crossed mid-rail more than three times"
+end
 
 * delay from clk to out, both directions
-.meas tran delay_rise_ns trig v(clk) val={vdd/2} rise=1 targ v(out) val={vdd/2} rise=1
-.meas tran delay_fall_ns trig v(clk) val={vdd/2} rise=2 targ v(out) val={vdd/2} fall=1
-.meas tran delay_ns param='max(delay_rise_ns, delay_fall_ns)*1e9'
+meas tran delay_rise trig v(clk) val=$&threshold rise=1 targ v(out) val=$&threshold rise=1
+meas tran delay_fall trig v(clk) val=$&threshold rise=2 targ v(out) val=$&threshold fall=1
+let delay_ns = 1e9 * max(delay_rise, delay_fall)
+print delay_ns
 
 * out across the falling clk edge, high and low
-.meas tran hold_high_pp pp v(out) from={period-5u} to={period+20u}
-.meas tran hold_low_pp pp v(out) from={2*period-5u} to={2*period+20u}
-.meas tran out_step_mv param='max(hold_high_pp, hold_low_pp)*1000'
+let edge_0 = period - 5u
+let edge_0_end = period + 20u
+let edge_1 = 2*period - 5u
+let edge_1_end = 2*period + 20u
+meas tran hold_high_pp pp v(out) from=$&edge_0 to=$&edge_0_end
+meas tran hold_low_pp pp v(out) from=$&edge_1 to=$&edge_1_end
+let out_step_mv = 1000 * max(hold_high_pp, hold_low_pp)
+print out_step_mv
 
-* kickback at the start of evaluation
-.meas tran inp_before find v(inp) at={period+half-5n}
-.meas tran inn_before find v(inn) at={period+half-5n}
-.meas tran inp_low min v(inp) from={period+half} to={period+half+200n}
-.meas tran inn_low min v(inn) from={period+half} to={period+half+200n}
-.meas tran inp_high max v(inp) from={period+half} to={period+half+200n}
-.meas tran inn_high max v(inn) from={period+half} to={period+half+200n}
-.meas tran kick_inp_mv param='1000*max(abs(inp_low-inp_before), abs(inp_high-inp_before))'
-.meas tran kick_inn_mv param='1000*max(abs(inn_low-inn_before), abs(inn_high-inn_before))'
-.meas tran kick_inp_fc param='kick_inp_mv*7'
-.meas tran kick_inn_fc param='kick_inn_mv*4'
-.meas tran diff_before find par('v(inp)-v(inn)') at={period+half-5n}
-.meas tran diff_low min par('v(inp)-v(inn)') from={period+half} to={period+half+200n}
-.meas tran diff_high max par('v(inp)-v(inn)') from={period+half} to={period+half+200n}
-.meas tran kick_diff_mv param='1000*max(abs(diff_low-diff_before), abs(diff_high-diff_before))'
+* kickback at the start of evaluation 1, where the input is -1 mV
+let before = period + half - 5n
+let start = period + half
+let stop = period + half + 200n
+let difference = v(inp) - v(inn)
+meas tran inp_before find v(inp) at=$&before
+meas tran inn_before find v(inn) at=$&before
+meas tran difference_before find difference at=$&before
+meas tran inp_low min v(inp) from=$&start to=$&stop
+meas tran inn_low min v(inn) from=$&start to=$&stop
+meas tran difference_low min difference from=$&start to=$&stop
+meas tran difference_high max difference from=$&start to=$&stop
+let kick_inp_mv = 1000 * (inp_before - inp_low)
+let kick_inn_mv = 1000 * (inn_before - inn_low)
+let kick_inp_fc = 7 * kick_inp_mv
+let kick_inn_fc = 4 * kick_inn_mv
+let kick_diff_mv = 1000 * max(difference_high - difference_before, difference_before - difference_low)
+print kick_inp_mv kick_inn_mv kick_inp_fc kick_inn_fc kick_diff_mv
 
 * energy over one whole period with a change of decision, and leakage late in each phase
-.meas tran charge_cycle integ i(vsupply) from={period+half-1u} to={2*period+half-1u}
-.meas tran energy_pj param='-charge_cycle*vdd*1e12'
-.meas tran current_evaluate avg i(vsupply) from={period+half+half/2} to={2*period-1u}
-.meas tran current_precharge avg i(vsupply) from={2*period+half/4} to={2*period+half-1u}
-.meas tran leak_evaluate_pa param='-current_evaluate*1e12'
-.meas tran leak_precharge_pa param='-current_precharge*1e12'
-.meas tran energy_conversion_pj param='10*energy_pj+leak_precharge_pa*1e-12*vdd*period*1e12'
+let cycle_start = period + half - 1u
+let cycle_end = 2*period + half - 1u
+let evaluate_start = period + half + half/2
+let evaluate_end = 2*period - 1u
+let precharge_start = 2*period + half/4
+let precharge_end = 2*period + half - 1u
+meas tran charge_cycle integ i(vsupply) from=$&cycle_start to=$&cycle_end
+meas tran current_evaluate avg i(vsupply) from=$&evaluate_start to=$&evaluate_end
+meas tran current_precharge avg i(vsupply) from=$&precharge_start to=$&precharge_end
+let energy_pj = -1e12 * supply * charge_cycle
+let leak_evaluate_pa = -1e12 * current_evaluate
+let leak_precharge_pa = -1e12 * current_precharge
+let energy_conversion_pj = 10 * energy_pj + 1e12 * supply * leak_precharge_pa * 1e-12 * period
+print energy_pj leak_evaluate_pa leak_precharge_pa energy_conversion_pj
+.endc
 
 .end
