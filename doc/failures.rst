@@ -3,6 +3,15 @@ Design failures
 
 Each failure met while the design was built, with its cause and the fix that is now in place.
 
+Whole converter
+---------------
+
+Solver stall on the balancing diode
+   The first whole-circuit transient managed 16 us of a 10 ms conversion in 15 minutes, with steps of a few nanoseconds while nothing moved. The kit's diode subcircuit adds an internal series resistance of nanoohms (rs_int), and with abstol at 1e-15 Newton iteration failed on it at nearly every step. The T-switch now sets rs_int=0 on its pd2nw diode, as the kit's own ESD diode wrappers do, and one conversion takes about 15 s.
+
+Decisions that depended on the solver
+   With the default trapezoidal integration and reltol of 1e-3 the comparator resolved inputs of 1 to 2 mV inconsistently, so its effective threshold wandered by about 1 mV between bits. The codes at 0, 1 and 2 mmHg were 164, 168 and 168, with three missing codes, and the fit error at tt was 1.25 LSB. With method=gear and reltol=1e-4 for every bench the threshold is steady to 0.1 mV, the codes step by one, and the fit error is 0.5 LSB.
+
 Logic
 -----
 
@@ -14,6 +23,39 @@ Reset released with the clock low
 
 Unknown check in Icarus
    ``$isunknown`` in Icarus 13 returned 1 for a concatenation of known bits. The testbench compares a reduction xor against ``1'bx`` instead.
+
+Comparator
+----------
+
+Kickback offset
+   A pair of 8/1 um with a 2/0.5 um tail drew about 22 fC onto each input at evaluation. With 7 pF on X against 4 pF on Z this gave a trip point of -1.1 mV, so a -1 mV input was decided as 1. A weak tail (0.42/2 um) keeps the pair near threshold and a 12/0.5 um pair keeps enough area for matching, which leaves -0.41 mV. In the converter Z carries 2 pF, so the common-mode kick still gives an offset of about -1.7 mV, which the host's fit removes.
+
+Leaky pfets
+   Minimum-length pfets leaked 0.32 nA/um at tt and 29 nA/um at ff_hot, so the first version drew 680 pA in precharge at tt. Every pfet is now 0.5 um long, and the cell draws 5.8 pA.
+
+Output latch
+   The first NAND latch loaded its two inputs unequally, depending on its state, and could see their shared dip at the start of evaluation. Matched low-threshold inverters now feed a NOR latch.
+
+Floating nodes in the output latch
+   The first output latch was a pair of NOR gates with stacked pfets. With both pfets of a stack off, the node between them floated on leakage alone, and at ss_cold, where that leakage is below gmin, ngspice took steps of 0.1 us through whole evaluations. One conversion at 520 mmHg ran for more than 15 minutes. The latch is now a pair of cross-coupled inverters with weak pfet keepers (0.42/1 um), set, reset and clear pulling one side low, so every node is driven in every state.
+
+Spurious latch flips
+   With the default solver options a bistable latch sometimes flipped within one time step with no input moving, and trip points came out up to 14 mV off. Gear integration with reltol=1e-4 removed it, and the offset deck also limits its step to 5 ns.
+
+T-switch and array
+------------------
+
+Ringing on sampled nodes
+   Trapezoidal integration rang by 50 uV from step to step on the sampled nodes while the switches were on. Every bench now integrates with gear.
+
+Rounded drifts
+   Values taken with meas in a control block are rounded to seven digits, so drifts of a few microvolts read as -2E-06. The droop deck subtracts whole vectors against the value at the start of hold before it measures.
+
+Diode balance
+   At a perimeter of 1.42 um the pd2nw diode left -3.4 fA on Z at ff_hot, 0.04 LSB. It is now 1.44 um, which leaves -0.12 fA. The first sizes were taken from a different model file than the one that signoff loads, and were redone against the combined models.
+
+Coff
+   4.6 C0 gave margins of 33 and 26 codes at the two ends of the range. 4.49 C0 makes them equal.
 
 Drive switch and DAC driver
 ---------------------------

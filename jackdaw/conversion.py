@@ -59,21 +59,22 @@ def main():
     if not library.exists():
         sys.exit(f"{library} is missing: run make cosim")
 
-    results, lowest_y, highest_y = [], [], []
+    results, lowest, highest = [], {"x": [], "y": []}, {"x": [], "y": []}
     for pressure in codes.PRESSURES_MMHG:
         code, found = convert(pressure, folder / f"p{pressure}", header, netlist, supply, library)
         results.append(code)
-        lowest_y.append(found["y_min"])
-        highest_y.append(found["y_max"])
+        for node in lowest:
+            lowest[node].append(found[f"{node}_min"])
+            highest[node].append(found[f"{node}_max"])
         print(f"code_{pressure}mmhg = {code}")
-        print(f"x_swing_{pressure}mmhg_mv = {1e3 * (found['x_max'] - found['x_min']):.3f}")
         sys.stdout.flush()
 
     errors = codes.fit_errors(codes.PRESSURES_MMHG, results)
     for pressure, error in zip(codes.PRESSURES_MMHG, errors):
         print(f"error_{pressure}mmhg_lsb = {error:.4f}")
-    print(f"y_lowest_v = {min(lowest_y):.4f}")
-    print(f"y_highest_v = {max(highest_y):.4f}")
+    for node in lowest:
+        print(f"{node}_lowest_v = {min(lowest[node]):.4f}")
+        print(f"{node}_highest_v = {max(highest[node]):.4f}")
     print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
 
 

@@ -149,18 +149,12 @@ C {lab_pin.sym} 660 830 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 660 800 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l92 lab=out}
 T {minimum} 700 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=MSETP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 770 0 1 {name=l93 lab=vdda}
-C {lab_pin.sym} 980 830 0 1 {name=l94 lab=set_high}
-C {lab_pin.sym} 980 800 0 1 {name=l95 lab=vdda}
-C {lab_pin.sym} 940 800 0 0 {name=l96 lab=set}
-T {long to cut leakage} 1020 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 800 0 0 {name=MHOLDP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 1 {name=l97 lab=set_high}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 800 0 0 {name=MHOLDP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 1 {name=l97 lab=vdda}
 C {lab_pin.sym} 1300 830 0 1 {name=l98 lab=out_n}
 C {lab_pin.sym} 1300 800 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} 1260 800 0 0 {name=l100 lab=out}
-T {long to cut leakage} 1340 835 0 0 0.2 0.2 {}
+T {weak keeper, set overpowers it} 1340 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRESETN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l101 lab=out}
 C {lab_pin.sym} 20 1030 0 1 {name=l102 lab=vss}
@@ -179,24 +173,12 @@ C {lab_pin.sym} 660 1030 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 660 1000 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l112 lab=out_n}
 T {minimum} 700 1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=MRESETP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 970 0 1 {name=l113 lab=vdda}
-C {lab_pin.sym} 980 1030 0 1 {name=l114 lab=reset_high}
-C {lab_pin.sym} 980 1000 0 1 {name=l115 lab=vdda}
-C {lab_pin.sym} 940 1000 0 0 {name=l116 lab=reset}
-T {long to cut leakage} 1020 1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1000 0 0 {name=MCLEARP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l117 lab=reset_high}
-C {lab_pin.sym} 1300 1030 0 1 {name=l118 lab=clear_high}
-C {lab_pin.sym} 1300 1000 0 1 {name=l119 lab=vdda}
-C {lab_pin.sym} 1260 1000 0 0 {name=l120 lab=clear}
-T {long to cut leakage} 1340 1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MKEEPP W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=clear_high}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MKEEPP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=vdda}
 C {lab_pin.sym} 20 1230 0 1 {name=l122 lab=out}
 C {lab_pin.sym} 20 1200 0 1 {name=l123 lab=vdda}
 C {lab_pin.sym} -20 1200 0 0 {name=l124 lab=out_n}
-T {long to cut leakage} 60 1235 0 0 0.2 0.2 {}
+T {weak keeper, reset and clear overpower it} 60 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CINTP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l125 lab=drain_p}
 C {lab_pin.sym} 0 1430 0 1 {name=l126 lab=vss}
