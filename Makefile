@@ -23,7 +23,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -qi 'error\|not found' $@.log || { cat $@.log; rm -f $@; exit 1; }
 	@grep -q '^\*\*\.ends' $@ || { echo "$@: no .ends"; rm -f $@; exit 1; }
 
-check: netlist cosim
+# each block's own bench at tt; their figures are printed, and no row judges them
+BLOCK_BENCHES := tswitch comparator drive_switch dac_driver
+
+blocks: netlist
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/blocks/$$bench || exit 1; done
+
+check: netlist cosim blocks
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
