@@ -21,8 +21,8 @@ vcmn cmn 0 pwl(0 {vcm-vstep/2} {period+half/2} {vcm-vstep/2} {period+half/2+10n}
 + {2*period+half/2} {vcm+vstep/2} {2*period+half/2+10n} {vcm-vstep/2})
 rinp cmp inp 10k
 rinn cmn inn 10k
-cx inp 0 7p
-cz inn 0 4p
+cx inp 0 6.5p
+cz inn 0 6.2p
 
 * clock and clear
 vclock clock 0 pulse(0 {vdd} {half} 10n 10n {half-10n} {period})

@@ -23,8 +23,8 @@ vcmp cmp 0 pwl(0 {vcm+(centre-span/2)/2} {ramp_start} {vcm+(centre-span/2)/2} {r
 vcmn cmn 0 pwl(0 {vcm-(centre-span/2)/2} {ramp_start} {vcm-(centre-span/2)/2} {ramp_start+ramp_time} {vcm-(centre+span/2)/2})
 rinp cmp inp 10k
 rinn cmn inn 10k
-cx inp 0 7p
-cz inn 0 4p
+cx inp 0 6.5p
+cz inn 0 6.2p
 
 * clock and clear
 vclock clock 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})

@@ -28,12 +28,12 @@ First review
    * - DR3
      - C_Z sized by kT/C alone. At 1 pF one minimum n+ drain droops Z by 1.5 to 2.2 LSB at ff_hot.
      - blocks droop
-     - C_Z at least 4.2 pF for one unbalanced drain, or balanced junction leakage on Z. Z carries 2.04 pF (32 units) and the same balanced T-switch as X.
+     - C_Z at least 4.2 pF for one unbalanced drain, or balanced junction leakage on Z. Z carries 6.1 pF (96 units) and the same balanced T-switch as X.
      - droop deck prints Z on its own lines at 10 ms and 100 ms
    * - DR4
      - A unit range of 64 to 67 fF cannot keep 20 codes at each end, and the start code shifts the window by 16 codes.
      - degrades range
-     - Unit fixed at 63.8 fF (5.5 um square), Coff 4.49 C0 to centre the codes.
+     - Unit fixed at 63.8 fF (5.5 um square), Coff 4.69 C0 to centre the codes.
      - conversion bench prints raw codes at every corner (ss_cold at 0 mmHg and ff_hot at 520 mmHg are the ends)
    * - DR5
      - The comparator output latch changed on the rising edge on which the logic reads it.

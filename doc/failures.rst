@@ -30,6 +30,9 @@ Comparator
 Kickback offset
    A pair of 8/1 um with a 2/0.5 um tail drew about 22 fC onto each input at evaluation. With 7 pF on X against 4 pF on Z this gave a trip point of -1.1 mV, so a -1 mV input was decided as 1. A weak tail (0.42/2 um) keeps the pair near threshold and a 12/0.5 um pair keeps enough area for matching, which leaves -0.41 mV. In the converter Z carries 2 pF, so the common-mode kick still gives an offset of about -1.7 mV, which the host's fit removes.
 
+Kickback offset with the real load on Z
+   With Z at 2.04 pF (32 units) against about 6.5 pF on X, the same common-mode kick left a systematic offset of about -1.7 mV, so the comparator bench with its real loads decided -1 mV as 1. CZ is now 96 units (6.1 pF), close to the capacitance of X, and the kick seen between the inputs is 0.12 mV. Z droops less for the same leakage as well.
+
 Leaky pfets
    Minimum-length pfets leaked 0.32 nA/um at tt and 29 nA/um at ff_hot, so the first version drew 680 pA in precharge at tt. Every pfet is now 0.5 um long, and the cell draws 5.8 pA.
 
@@ -38,6 +41,9 @@ Output latch
 
 Floating nodes in the output latch
    The first output latch was a pair of NOR gates with stacked pfets. With both pfets of a stack off, the node between them floated on leakage alone, and at ss_cold, where that leakage is below gmin, ngspice took steps of 0.1 us through whole evaluations. One conversion at 520 mmHg ran for more than 15 minutes. The latch is now a pair of cross-coupled inverters with weak pfet keepers (0.42/1 um), set, reset and clear pulling one side low, so every node is driven in every state.
+
+Floating tail in precharge
+   In precharge the common source of the input pair hung at about 0.71 V between the subthreshold currents of the pair and of the long tail, both far below gmin at ss_cold. ngspice took steps of nanoseconds through the whole sampling phase, and the first half period of one conversion at 260 mmHg took 4 minutes. A minimum nfet held off beside the tail, which should have set the node by its leakage, still left it floating in some runs. A pfet now precharges the tail to vdda with the drains, so the pair is off with no current in precharge, and the same half period takes 1.4 s.
 
 Spurious latch flips
    With the default solver options a bistable latch sometimes flipped within one time step with no input moving, and trip points came out up to 14 mV off. Gear integration with reltol=1e-4 removed it, and the offset deck also limits its step to 5 ns.
@@ -55,7 +61,7 @@ Diode balance
    At a perimeter of 1.42 um the pd2nw diode left -3.4 fA on Z at ff_hot, 0.04 LSB. It is now 1.44 um, which leaves -0.12 fA. The first sizes were taken from a different model file than the one that signoff loads, and were redone against the combined models.
 
 Coff
-   4.6 C0 gave margins of 33 and 26 codes at the two ends of the range. 4.49 C0 makes them equal.
+   4.6 C0 gave margins of 33 and 26 codes at the two ends of the range, and 4.49 C0 made them equal. Once CZ grew to 96 units the codes fell by 5 to 6, and Coff is now 4.69 C0.
 
 Drive switch and DAC driver
 ---------------------------
@@ -65,6 +71,9 @@ Switch leakage
 
 Logic leakage at ff_hot
    Minimum-length gates in the break-before-make logic drew about 10 nA from VDDA at ff_hot, 8.3 pJ a swap. L = 1 um to 2 um brought it to 0.06 pJ.
+
+Floating stack node in the non-overlap gates
+   With the drive high for a whole conversion, both inputs of one NOR gate stay high, and the node between its two series pfets floated. At ss_cold, where the leakage of the long pfets is below gmin, this one node made a conversion at 390 mmHg take 7 minutes. A minimum pfet held off from vdda on each stack node now pins it at vdda by its leakage, and the same conversion takes 34 s.
 
 Non-overlap
    With L = 0.5 um delay inverters the non-overlap was only 0.09 ns. L = 1 um NOR gates and L = 2 um delay inverters give 1.4 ns to 3.1 ns.

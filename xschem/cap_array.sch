@@ -392,11 +392,11 @@ C {lab_pin.sym} 200 3030 0 1 {name=l246 lab=drvs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=Coff_3 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 2970 0 1 {name=l247 lab=x}
 C {lab_pin.sym} 300 3030 0 1 {name=l248 lab=drvs}
-T {offset trim, 0.49 unit, equal code margins at ss_cold 0 mmHg and ff_hot 520 mmHg} 0 3130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3200 0 0 {name=Cofftrim model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+T {offset trim, 0.69 unit, equal code margins at ss_cold 0 mmHg and ff_hot 520 mmHg} 0 3130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3200 0 0 {name=Cofftrim model=cap_mim_m3_1 W=4.55 L=4.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3170 0 1 {name=l249 lab=x}
 C {lab_pin.sym} 0 3230 0 1 {name=l250 lab=drvs}
-T {cz, 32 units} 0 3330 0 0 0.3 0.3 {}
+T {cz, 96 units, near the capacitance of x so the comparator kick stays common mode} 0 3330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3400 0 0 {name=Cz_0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3370 0 1 {name=l251 lab=z}
 C {lab_pin.sym} 0 3430 0 1 {name=l252 lab=vss}
@@ -493,6 +493,198 @@ C {lab_pin.sym} 3000 3430 0 1 {name=l312 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 3400 0 0 {name=Cz_31 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3100 3370 0 1 {name=l313 lab=z}
 C {lab_pin.sym} 3100 3430 0 1 {name=l314 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=Cz_32 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3570 0 1 {name=l315 lab=z}
+C {lab_pin.sym} 0 3630 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3600 0 0 {name=Cz_33 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 3570 0 1 {name=l317 lab=z}
+C {lab_pin.sym} 100 3630 0 1 {name=l318 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3600 0 0 {name=Cz_34 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 3570 0 1 {name=l319 lab=z}
+C {lab_pin.sym} 200 3630 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3600 0 0 {name=Cz_35 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 3570 0 1 {name=l321 lab=z}
+C {lab_pin.sym} 300 3630 0 1 {name=l322 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3600 0 0 {name=Cz_36 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3570 0 1 {name=l323 lab=z}
+C {lab_pin.sym} 400 3630 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3600 0 0 {name=Cz_37 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 3570 0 1 {name=l325 lab=z}
+C {lab_pin.sym} 500 3630 0 1 {name=l326 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3600 0 0 {name=Cz_38 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 3570 0 1 {name=l327 lab=z}
+C {lab_pin.sym} 600 3630 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3600 0 0 {name=Cz_39 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 3570 0 1 {name=l329 lab=z}
+C {lab_pin.sym} 700 3630 0 1 {name=l330 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3600 0 0 {name=Cz_40 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 3570 0 1 {name=l331 lab=z}
+C {lab_pin.sym} 800 3630 0 1 {name=l332 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3600 0 0 {name=Cz_41 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 3570 0 1 {name=l333 lab=z}
+C {lab_pin.sym} 900 3630 0 1 {name=l334 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3600 0 0 {name=Cz_42 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3570 0 1 {name=l335 lab=z}
+C {lab_pin.sym} 1000 3630 0 1 {name=l336 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 3600 0 0 {name=Cz_43 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 3570 0 1 {name=l337 lab=z}
+C {lab_pin.sym} 1100 3630 0 1 {name=l338 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3600 0 0 {name=Cz_44 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3570 0 1 {name=l339 lab=z}
+C {lab_pin.sym} 1200 3630 0 1 {name=l340 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 3600 0 0 {name=Cz_45 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3570 0 1 {name=l341 lab=z}
+C {lab_pin.sym} 1300 3630 0 1 {name=l342 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 3600 0 0 {name=Cz_46 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3570 0 1 {name=l343 lab=z}
+C {lab_pin.sym} 1400 3630 0 1 {name=l344 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3600 0 0 {name=Cz_47 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3570 0 1 {name=l345 lab=z}
+C {lab_pin.sym} 1500 3630 0 1 {name=l346 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3600 0 0 {name=Cz_48 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3570 0 1 {name=l347 lab=z}
+C {lab_pin.sym} 1600 3630 0 1 {name=l348 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3600 0 0 {name=Cz_49 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 3570 0 1 {name=l349 lab=z}
+C {lab_pin.sym} 1700 3630 0 1 {name=l350 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3600 0 0 {name=Cz_50 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 3570 0 1 {name=l351 lab=z}
+C {lab_pin.sym} 1800 3630 0 1 {name=l352 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 3600 0 0 {name=Cz_51 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 3570 0 1 {name=l353 lab=z}
+C {lab_pin.sym} 1900 3630 0 1 {name=l354 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=Cz_52 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 1 {name=l355 lab=z}
+C {lab_pin.sym} 2000 3630 0 1 {name=l356 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3600 0 0 {name=Cz_53 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3570 0 1 {name=l357 lab=z}
+C {lab_pin.sym} 2100 3630 0 1 {name=l358 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 3600 0 0 {name=Cz_54 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 3570 0 1 {name=l359 lab=z}
+C {lab_pin.sym} 2200 3630 0 1 {name=l360 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 3600 0 0 {name=Cz_55 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 3570 0 1 {name=l361 lab=z}
+C {lab_pin.sym} 2300 3630 0 1 {name=l362 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3600 0 0 {name=Cz_56 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 3570 0 1 {name=l363 lab=z}
+C {lab_pin.sym} 2400 3630 0 1 {name=l364 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3600 0 0 {name=Cz_57 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 3570 0 1 {name=l365 lab=z}
+C {lab_pin.sym} 2500 3630 0 1 {name=l366 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 3600 0 0 {name=Cz_58 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3570 0 1 {name=l367 lab=z}
+C {lab_pin.sym} 2600 3630 0 1 {name=l368 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 3600 0 0 {name=Cz_59 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 3570 0 1 {name=l369 lab=z}
+C {lab_pin.sym} 2700 3630 0 1 {name=l370 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3600 0 0 {name=Cz_60 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 3570 0 1 {name=l371 lab=z}
+C {lab_pin.sym} 2800 3630 0 1 {name=l372 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 3600 0 0 {name=Cz_61 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 3570 0 1 {name=l373 lab=z}
+C {lab_pin.sym} 2900 3630 0 1 {name=l374 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 3600 0 0 {name=Cz_62 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 3570 0 1 {name=l375 lab=z}
+C {lab_pin.sym} 3000 3630 0 1 {name=l376 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 3600 0 0 {name=Cz_63 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 3570 0 1 {name=l377 lab=z}
+C {lab_pin.sym} 3100 3630 0 1 {name=l378 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3800 0 0 {name=Cz_64 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3770 0 1 {name=l379 lab=z}
+C {lab_pin.sym} 0 3830 0 1 {name=l380 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3800 0 0 {name=Cz_65 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 3770 0 1 {name=l381 lab=z}
+C {lab_pin.sym} 100 3830 0 1 {name=l382 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3800 0 0 {name=Cz_66 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 3770 0 1 {name=l383 lab=z}
+C {lab_pin.sym} 200 3830 0 1 {name=l384 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3800 0 0 {name=Cz_67 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 3770 0 1 {name=l385 lab=z}
+C {lab_pin.sym} 300 3830 0 1 {name=l386 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3800 0 0 {name=Cz_68 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3770 0 1 {name=l387 lab=z}
+C {lab_pin.sym} 400 3830 0 1 {name=l388 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3800 0 0 {name=Cz_69 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 3770 0 1 {name=l389 lab=z}
+C {lab_pin.sym} 500 3830 0 1 {name=l390 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3800 0 0 {name=Cz_70 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 3770 0 1 {name=l391 lab=z}
+C {lab_pin.sym} 600 3830 0 1 {name=l392 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3800 0 0 {name=Cz_71 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 3770 0 1 {name=l393 lab=z}
+C {lab_pin.sym} 700 3830 0 1 {name=l394 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3800 0 0 {name=Cz_72 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 3770 0 1 {name=l395 lab=z}
+C {lab_pin.sym} 800 3830 0 1 {name=l396 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3800 0 0 {name=Cz_73 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 3770 0 1 {name=l397 lab=z}
+C {lab_pin.sym} 900 3830 0 1 {name=l398 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3800 0 0 {name=Cz_74 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3770 0 1 {name=l399 lab=z}
+C {lab_pin.sym} 1000 3830 0 1 {name=l400 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 3800 0 0 {name=Cz_75 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 3770 0 1 {name=l401 lab=z}
+C {lab_pin.sym} 1100 3830 0 1 {name=l402 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3800 0 0 {name=Cz_76 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3770 0 1 {name=l403 lab=z}
+C {lab_pin.sym} 1200 3830 0 1 {name=l404 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 3800 0 0 {name=Cz_77 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3770 0 1 {name=l405 lab=z}
+C {lab_pin.sym} 1300 3830 0 1 {name=l406 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 3800 0 0 {name=Cz_78 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3770 0 1 {name=l407 lab=z}
+C {lab_pin.sym} 1400 3830 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3800 0 0 {name=Cz_79 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3770 0 1 {name=l409 lab=z}
+C {lab_pin.sym} 1500 3830 0 1 {name=l410 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3800 0 0 {name=Cz_80 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3770 0 1 {name=l411 lab=z}
+C {lab_pin.sym} 1600 3830 0 1 {name=l412 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3800 0 0 {name=Cz_81 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 3770 0 1 {name=l413 lab=z}
+C {lab_pin.sym} 1700 3830 0 1 {name=l414 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3800 0 0 {name=Cz_82 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 3770 0 1 {name=l415 lab=z}
+C {lab_pin.sym} 1800 3830 0 1 {name=l416 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 3800 0 0 {name=Cz_83 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 3770 0 1 {name=l417 lab=z}
+C {lab_pin.sym} 1900 3830 0 1 {name=l418 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3800 0 0 {name=Cz_84 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3770 0 1 {name=l419 lab=z}
+C {lab_pin.sym} 2000 3830 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3800 0 0 {name=Cz_85 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3770 0 1 {name=l421 lab=z}
+C {lab_pin.sym} 2100 3830 0 1 {name=l422 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 3800 0 0 {name=Cz_86 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 3770 0 1 {name=l423 lab=z}
+C {lab_pin.sym} 2200 3830 0 1 {name=l424 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 3800 0 0 {name=Cz_87 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 3770 0 1 {name=l425 lab=z}
+C {lab_pin.sym} 2300 3830 0 1 {name=l426 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3800 0 0 {name=Cz_88 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 3770 0 1 {name=l427 lab=z}
+C {lab_pin.sym} 2400 3830 0 1 {name=l428 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3800 0 0 {name=Cz_89 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 3770 0 1 {name=l429 lab=z}
+C {lab_pin.sym} 2500 3830 0 1 {name=l430 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 3800 0 0 {name=Cz_90 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3770 0 1 {name=l431 lab=z}
+C {lab_pin.sym} 2600 3830 0 1 {name=l432 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 3800 0 0 {name=Cz_91 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 3770 0 1 {name=l433 lab=z}
+C {lab_pin.sym} 2700 3830 0 1 {name=l434 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3800 0 0 {name=Cz_92 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 3770 0 1 {name=l435 lab=z}
+C {lab_pin.sym} 2800 3830 0 1 {name=l436 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 3800 0 0 {name=Cz_93 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 3770 0 1 {name=l437 lab=z}
+C {lab_pin.sym} 2900 3830 0 1 {name=l438 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 3800 0 0 {name=Cz_94 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 3770 0 1 {name=l439 lab=z}
+C {lab_pin.sym} 3000 3830 0 1 {name=l440 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 3800 0 0 {name=Cz_95 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 3770 0 1 {name=l441 lab=z}
+C {lab_pin.sym} 3100 3830 0 1 {name=l442 lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=x}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 40 0 0 {name=p3 lab=z}

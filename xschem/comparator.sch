@@ -41,6 +41,12 @@ C {lab_pin.sym} 1300 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=evaluate}
 T {weak, keeps the pair near threshold for little kickback} 1340 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPRETAIL W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l129 lab=vdda}
+C {lab_pin.sym} 1620 30 0 1 {name=l130 lab=tail}
+C {lab_pin.sym} 1620 0 0 1 {name=l131 lab=vdda}
+C {lab_pin.sym} 1580 0 0 0 {name=l132 lab=evaluate}
+T {precharges the tail with the drains, which would otherwise float between two leakages} 1660 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINP W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=drain_p}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=tail}

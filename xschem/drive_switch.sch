@@ -52,6 +52,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M23 W=2 L=0.5 nf=1 mult=1 ad=0
 T {passes vref, long channel for leakage} 860 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {completes the transmission gate} 1260 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {held off, its leakage pins the stack node at vdda while both inputs are high} 1660 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {held off, its leakage pins the stack node at vdda while both inputs are high} 1660 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -30 0 1 {name=l97 lab=vdda}
+C {lab_pin.sym} 1620 30 0 1 {name=l98 lab=nor_s}
+C {lab_pin.sym} 1620 0 0 1 {name=l99 lab=vdda}
+C {lab_pin.sym} 1580 0 0 0 {name=l100 lab=vdda}
+C {lab_pin.sym} 1620 370 0 1 {name=l101 lab=vdda}
+C {lab_pin.sym} 1620 430 0 1 {name=l102 lab=nor_r}
+C {lab_pin.sym} 1620 400 0 1 {name=l103 lab=vdda}
+C {lab_pin.sym} 1580 400 0 0 {name=l104 lab=vdda}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=drive_n}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdda}

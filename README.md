@@ -23,7 +23,7 @@ The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared elect
 | Block | Source | Function |
 |---|---|---|
 | tswitch | xschem/tswitch.sch | purging T-switch, NMOS only on the node, pd2nw diode balancing the node's junction leakage |
-| cap_array | xschem/cap_array.sch | 157 MIM units of 63.8 fF: split DAC, bridge, Cye, Cr, Coff and CZ |
+| cap_array | xschem/cap_array.sch | 221 MIM units of 63.8 fF: split DAC, bridge, Cye, Cr, Coff and CZ |
 | cdac | spice/cdac.spice | cap_array with T-switches on X, Y and Z |
 | dac_driver | xschem/dac_driver.sch | bottom-plate inverters on VREF; a dac bit at 1 pulls its plate low |
 | drive_switch | xschem/drive_switch.sch | transmission-gate half-bridge drive, break before make |
