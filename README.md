@@ -40,18 +40,22 @@ Every figure below is from the schematic (kit devices, estimated wire loads, no 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
 | codes_typical (fit error) | 1 LSB | 0.5 LSB | | | conversion, schematic |
-| codes_corners (fit error) | 2 LSB | 0.5 LSB | 0.5 LSB | 0 LSB | conversion, schematic |
-| droop, 10 ms | 0.5 LSB | | | 0.0014 LSB | droop, schematic |
-| droop, 100 ms (stretch) | 0.5 LSB | | | 0.014 LSB | droop, schematic |
-| droop with plain switches | printed | | | 2.84 LSB | droop, schematic |
-| analog power | 30 nW | 3.75 nW | | | power, schematic |
-| comparator offset sigma (stretch) | 3 mV | 2.52 mV | | | offset, schematic, 20 samples |
+| codes_corners (fit error) | 2 LSB | 0.5 LSB | 0.5 LSB | 0.75 LSB | conversion, schematic |
+| droop, 10 ms | 0.5 LSB | | | 0.0012 LSB | droop, schematic |
+| droop, 100 ms (stretch) | 0.5 LSB | | | 0.012 LSB | droop, schematic |
+| droop with plain switches | printed | | | 0.95 LSB | droop, schematic |
+| analog power | 30 nW | 3.79 nW | | | power, schematic |
+| comparator offset sigma (stretch) | 3 mV | 2.16 mV | | | offset, schematic, 20 samples |
 | logic bench failures | 0 | 0 | | | logic, RTL and synthesised netlist |
 | outputs unknown after reset | 0 | 0 | | | logic, RTL and synthesised netlist |
 | INL, DNL, code noise, model agreement | | open | | | model not built |
 | routing, setup and hold of the logic | | open | | | flow not built |
 
-Raw codes at 0, 130, 260, 390 and 520 mmHg (schematic, conversion bench): 165, 308, 452, 596 and 739 at tt, 58, 183, 307, 432 and 556 at ss_cold, and 296, 463, 630, 797 and 964 at ff_hot. Y stays between 0.568 V and 1.353 V at tt, 0.450 V and 1.218 V at ss_cold, and 0.513 V and 1.492 V at ff_hot. The analog power at tt is 1.03 nW from VDDA, 2.70 nW from VREF and 0.02 nW from VCM; the logic interface buffers draw 0.25 nW from VDDD, reported apart. The plain copy has M1 alone on each node and no balancing diode, so about 240 fA of junction leakage flows from every node, and Z, with the least capacitance, sets its droop. Channel leakage is below 0.01 fA in both copies, because every node is sampled at VCM, so the difference between the two copies is the junction balance and not the purge of the middle node (droop bench at ff_hot, schematic).
+Raw codes at 0, 130, 260, 390 and 520 mmHg (schematic, conversion bench) are 167, 310, 454, 597 and 741 at tt, 61, 185, 310, 434 and 559 at ss_cold, and 297, 463, 630, 797 and 964 at ff_hot, so the two ends of the range keep 61 and 59 codes of margin. Y stays between 0.568 V and 1.354 V at tt, 0.423 V and 1.218 V at ss_cold, and 0.514 V and 1.492 V at ff_hot. The lowest X is 0.377 V at tt and 0.267 V at ss_cold. At tt it falls at the drive swap, when DRVR falls a few nanoseconds before DRVS rises (waveform read outside CI). No junction on X comes near forward bias.
+
+The analog power at tt is 1.07 nW from VDDA, 2.71 nW from VREF and 0.02 nW from VCM. The logic interface buffers draw 0.25 nW from VDDD, which is reported apart (power bench, schematic).
+
+The plain copy in the droop bench has M1 alone on each node and no balancing diode, so about 240 fA of junction leakage flows from every node, and Z sets its droop. Channel leakage is below 0.01 fA in both copies, because every node is sampled at VCM, so the difference between the two copies is the junction balance and not the purge of the middle node (droop bench at ff_hot, schematic). The balance of the n+ drain against the pd2nw diode is set at 70 C. The two junction models do not share one temperature slope, so the T-switch array leaks more between 40 C and 60 C than at 70 C (a scratch run at ff outside CI gave 5 to 18 fA on one node between 40 C and 60 C), which is about 0.05 LSB over 10 ms by hand, inside the droop limit, but is not a row.
 
 The open items, with their reasons, are listed in `signoff/pending`, which `make check` prints.
 
