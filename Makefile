@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim check blocks clean
+.PHONY: all netlist cosim check blocks crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -29,6 +29,13 @@ BLOCK_BENCHES := tswitch comparator drive_switch dac_driver
 blocks: netlist
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/blocks/$$bench || exit 1; done
+
+# range crossings outside CI, with corners of their own beside the specification's
+CROSSINGS := ff_hot_low_supply,ss_cold_cap_low,ff_hot_cap_high
+
+crossings: netlist cosim
+	@for bench in $(BLOCK_BENCHES) droop conversion; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
 
 check: netlist cosim blocks
 	$(PYTHON) -m pytest -q tests
