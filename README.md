@@ -61,7 +61,7 @@ The open items, with their reasons, are listed in `signoff/pending`, which `make
 
 ## Using it
 
-`make` netlists the schematics, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes.
+`make` netlists the schematics, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes and the two code rows. Until the model exists, the row model_agreement is printed as not measured, and `make` exits with an error for that reason alone.
 
 `make check` runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -71,4 +71,6 @@ The project needs `signoff`, the sign-off command of this design flow, which jud
 
 Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Icarus Verilog, Yosys with read_slang, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest.
 
-The CI run (`.ci/run` from a fresh clone) took CI_TIME on 8 cores.
+`make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI.
+
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) took 313 s on 8 cores.
