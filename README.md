@@ -73,4 +73,4 @@ Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Ica
 
 `make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) took 313 s on 8 cores.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) took 313 s and 323 s in two runs on 8 cores.
