@@ -10,9 +10,12 @@ droop of the floating nodes over 10 ms and 100 ms holds, T-switch and plain copi
 .param tsample=455u tswap=909u thold=920u tedge=10n tstep=101m
 
 * bench impedances, sensor at 520 mmHg
+* the comparator is held in precharge with its output latch cleared, so its input gates load x and z as between decisions
 .subckt holdcase_t x z s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 supply cmsource samplesource samplebsource drivesource returnsource
-xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb vdda 0 cdac
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb 0 cdac
 xsensor x drvs 0 sensor p_mmhg=520
+xcomp x z 0 0 out vdda 0 comparator
+cout out 0 2f
 rvdda supply vdda 10
 rvcm cmsource vcm 10k
 rsample samplesource sample 1k
@@ -32,8 +35,10 @@ rb0 s0 b0 1k
 .ends
 
 .subckt holdcase_plain x z s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 supply cmsource samplesource samplebsource drivesource returnsource
-xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb vdda 0 cdac_plain
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb 0 cdac_plain
 xsensor x drvs 0 sensor p_mmhg=520
+xcomp x z 0 0 out vdda 0 comparator
+cout out 0 2f
 rvdda supply vdda 10
 rvcm cmsource vcm 10k
 rsample samplesource sample 1k
@@ -97,11 +102,6 @@ foreach copy t plain
     end
   end
 end
-foreach case lo hi
-  foreach node x y z
-    save @d.xt_{$case}.xcdac.xswitch{$node}.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
-  end
-end
 
 tran 10u 101.1m 0 20u
 
@@ -118,6 +118,9 @@ foreach copy t plain
     let drift = v({$copy}_{$case}_z) - v({$copy}_{$case}_z)[hold]
     meas tran dv_{$copy}_{$case}_z_10ms find drift at=10.92m
     meas tran dv_{$copy}_{$case}_z_100ms find drift at=100.92m
+    let drift = v({$copy}_{$case}_x) - v({$copy}_{$case}_z) - v({$copy}_{$case}_x)[hold] + v({$copy}_{$case}_z)[hold]
+    meas tran dv_{$copy}_{$case}_xz_10ms find drift at=10.92m
+    meas tran dv_{$copy}_{$case}_xz_100ms find drift at=100.92m
   end
 end
 
@@ -131,7 +134,7 @@ meas tran lsb_y find rise at=101.05m
 * currents into each node at the start of hold
 foreach case lo hi
   foreach node x y z
-    let junction = @m.xt_{$case}.xcdac.xswitch{$node}.xm1.msky130_fd_pr__nfet_01v8[ibd] - @d.xt_{$case}.xcdac.xswitch{$node}.xd1.dsky130_fd_pr__diode_pd2nw_05v5[id]
+    let junction = @m.xt_{$case}.xcdac.xswitch{$node}.xm1.msky130_fd_pr__nfet_01v8[ibd]
     let channel = -@m.xt_{$case}.xcdac.xswitch{$node}.xm1.msky130_fd_pr__nfet_01v8[id]
     let gidl = -@m.xt_{$case}.xcdac.xswitch{$node}.xm1.msky130_fd_pr__nfet_01v8[igidl]
     meas tran i_t_{$case}_{$node}_junction find junction at=920u

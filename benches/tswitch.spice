@@ -4,8 +4,8 @@ tswitch on-resistance, off leakage and settling
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6 method=gear
 .include sensor.spice
 
-.subckt tswitch_plain node level vcm on onb vdda vss
-xm1 node on level vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.subckt tswitch_plain node level vcm on onb vss
+xm1 node on level vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 * supplies
@@ -22,23 +22,23 @@ rlow 0 low 1k
 * on-resistance with the switch on, 1 mV across it
 rvcmon cmsource vcmon 10k
 vnodeon nodeon 0 {vcm+1m}
-xon nodeon vcmon vcmon high low vdda 0 tswitch
+xon nodeon vcmon vcmon high low 0 tswitch
 
 * off leakage at the common mode and at the ends of the swing of y
 rvcmoff cmsource vcmoff 10k
 vnodemid nodemid 0 {vcm}
 vnodelo nodelo 0 {vcm-15/64*vref}
 vnodehi nodehi 0 {vcm+16/64*vref}
-xmid nodemid vcmoff vcmoff low high vdda 0 tswitch
-xlo nodelo vcmoff vcmoff low high vdda 0 tswitch
-xhi nodehi vcmoff vcmoff low high vdda 0 tswitch
+xmid nodemid vcmoff vcmoff low high 0 tswitch
+xlo nodelo vcmoff vcmoff low high 0 tswitch
+xhi nodehi vcmoff vcmoff low high 0 tswitch
 rvcmplain cmsource vcmplain 10k
 vplainmid plainmid 0 {vcm}
 vplainlo plainlo 0 {vcm-15/64*vref}
 vplainhi plainhi 0 {vcm+16/64*vref}
-xplainmid plainmid vcmplain vcmplain low high vdda 0 tswitch_plain
-xplainlo plainlo vcmplain vcmplain low high vdda 0 tswitch_plain
-xplainhi plainhi vcmplain vcmplain low high vdda 0 tswitch_plain
+xplainmid plainmid vcmplain vcmplain low high 0 tswitch_plain
+xplainlo plainlo vcmplain vcmplain low high 0 tswitch_plain
+xplainhi plainhi vcmplain vcmplain low high 0 tswitch_plain
 
 * settling of x with the array and the 520 mmHg sensor
 * the bit 9 plate falls while the switch is open, which moves x by about 0.25 V
@@ -53,9 +53,9 @@ rplate refsource plates 1k
 rdrive 0 drvs 1k
 rreturn refsource drvr 1k
 xarray settle y z msb plates plates plates plates 0 plates plates plates plates drvs drvr 0 cap_array
-xsettle settle vcmsettle vcmsettle sample sampleb vdda 0 tswitch
-xswitchy y vcmsettle vcmsettle sample sampleb vdda 0 tswitch
-xswitchz z vcmsettle vcmsettle sample sampleb vdda 0 tswitch
+xsettle settle vcmsettle vcmsettle sample sampleb 0 tswitch
+xswitchy y vcmsettle vcmsettle sample sampleb 0 tswitch
+xswitchz z vcmsettle vcmsettle sample sampleb 0 tswitch
 xsensor settle drvs 0 sensor p_mmhg=520
 
 .control

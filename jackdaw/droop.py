@@ -1,7 +1,8 @@
 """Droop of the floating nodes in LSB, from the drift that the droop deck measures.
 
 A node's droop is its drift over the hold divided by its own step when the LSB toggles.
-Z has no step of its own: it moves the comparator threshold, so it is divided by the step at X.
+Z has no step of its own: it moves the comparator threshold, so it is divided by the step at X,
+and so is the difference X - Z that the comparator sees.
 """
 
 import os
@@ -13,12 +14,13 @@ from . import ngspice
 COPIES = ("t", "plain")
 CASES = ("lo", "hi")
 NODES = ("x", "y", "z")
+DIFFERENCE = "xz"
 HOLDS = ("10ms", "100ms")
-STEP_OF = {"x": "lsb_x", "y": "lsb_y", "z": "lsb_x"}
+STEP_OF = {"x": "lsb_x", "y": "lsb_y", "z": "lsb_x", DIFFERENCE: "lsb_x"}
 
 
 def names():
-    drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in COPIES for case in CASES for node in NODES for hold in HOLDS]
+    drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in COPIES for case in CASES for node in STEP_OF for hold in HOLDS]
     return drifts + sorted(set(STEP_OF.values()))
 
 
@@ -28,12 +30,12 @@ def droops(found):
         if found[step] <= 0:
             raise ValueError(f"{step} = {found[step]:.3g} V: the LSB step must be positive")
     return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[STEP_OF[node]]
-            for copy in COPIES for case in CASES for node in NODES for hold in HOLDS}
+            for copy in COPIES for case in CASES for node in STEP_OF for hold in HOLDS}
 
 
-def worst(table, copy, hold):
-    """The largest droop of one copy over one hold time, and where it is."""
-    picks = {key: value for key, value in table.items() if key[0] == copy and key[3] == hold}
+def worst(table, copy, hold, nodes=NODES):
+    """The largest droop of one copy over one hold time among the given nodes, and where it is."""
+    picks = {key: value for key, value in table.items() if key[0] == copy and key[3] == hold and key[2] in nodes}
     if not picks:
         raise ValueError(f"no droop for copy {copy} over {hold}")
     key = max(picks, key=picks.get)
@@ -46,8 +48,11 @@ def main():
     table = droops(ngspice.values(text, names()))
     for (copy, case, node, hold), value in sorted(table.items()):
         print(f"droop_{copy}_{case}_{node}_{hold}_lsb = {value:.4f}")
-    for figure, copy, hold in (("droop_lsb", "t", "10ms"), ("droop_100ms_lsb", "t", "100ms"), ("droop_plain_lsb", "plain", "10ms")):
-        value, (_, case, node, _) = worst(table, copy, hold)
+    for figure, copy, hold, nodes in (("droop_lsb", "t", "10ms", NODES), ("droop_100ms_lsb", "t", "100ms", NODES),
+                                      ("droop_plain_lsb", "plain", "10ms", NODES),
+                                      ("droop_difference_lsb", "t", "10ms", (DIFFERENCE,)),
+                                      ("droop_difference_100ms_lsb", "t", "100ms", (DIFFERENCE,))):
+        value, (_, case, node, _) = worst(table, copy, hold, nodes)
         print(f"{figure} = {value:.4f}")
         print(f"{figure} is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
 

@@ -1,11 +1,11 @@
-.subckt cdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb vdda vss
+.subckt cdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb vss
 * array
 xarray x y z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vss cap_array
 
 * sampling switches
-xswitchx x vcm vcm sample sampleb vdda vss tswitch
-xswitchy y vcm vcm sample sampleb vdda vss tswitch
-xswitchz z vcm vcm sample sampleb vdda vss tswitch
+xswitchx x vcm vcm sample sampleb vss tswitch
+xswitchy y vcm vcm sample sampleb vss tswitch
+xswitchz z vcm vcm sample sampleb vss tswitch
 
 * estimated wire loads
 * plain capacitors stand in for routing until the array is drawn and extracted

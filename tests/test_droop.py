@@ -35,3 +35,9 @@ def test_copies_and_holds_are_kept_apart():
 def test_step_of_wrong_sign_fails():
     with pytest.raises(ValueError):
         droop.droops(found(lsb_x=-2e-4))
+
+
+def test_difference_is_kept_out_of_the_node_figure():
+    table = droop.droops(found(dv_t_lo_xz_10ms=2e-4, dv_t_hi_z_10ms=-1e-4))
+    assert droop.worst(table, "t", "10ms")[0] == pytest.approx(0.5)
+    assert droop.worst(table, "t", "10ms", (droop.DIFFERENCE,))[0] == pytest.approx(1.0)

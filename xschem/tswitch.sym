@@ -26,11 +26,8 @@ T {on} -95 54 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=onb dir=in}
 L 4 120 0 100 0 {}
 T {onb} 95 -6 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=vdda dir=inout}
+B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
 L 4 120 20 100 20 {}
-T {vdda} 95 14 0 1 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
-L 4 120 40 100 40 {}
-T {vss} 95 34 0 1 0.2 0.2 {}
+T {vss} 95 14 0 1 0.2 0.2 {}
 T {@symname} -60 85 0 0 0.25 0.25 {}
 T {@name} -100 -35 0 0 0.2 0.2 {}
