@@ -60,6 +60,9 @@ Rounded drifts
 Diode balance
    At a perimeter of 1.42 um the pd2nw diode left -3.4 fA on Z at ff_hot, 0.04 LSB. It is now 1.44 um, which leaves -0.12 fA. The first sizes were taken from a different model file than the one that signoff loads, and were redone against the combined models.
 
+Balance trimmed at one temperature
+   The first T-switch put a 2/0.15 um M1 on each node and cancelled its n+ drain leakage (about 240 fA at ff_hot) with a pd2nw diode whose perimeter was trimmed to null Z at exactly 70 C. The two junctions do not share a temperature slope, the kit varies neither with process nor mismatch, and the diode was below the smallest pd2nw the kit draws. Between 40 C and 65 C the residue was 20 to 100 times the figure at 70 C. M1 is now the narrowest device the kit draws (0.42/0.15 um, 0.1218 um2 of drain), and no balancing junction is left. Each node leaks about 72 fA at ff_hot and 70 C, and Z, which sets the droop, stays at 0.29 LSB over 10 ms. The droop rows are judged from 0 C to 70 C, and droop falls steadily with temperature.
+
 Coff
    4.6 C0 gave margins of 33 and 26 codes at the two ends of the range, and 4.49 C0 made them equal. Once CZ grew to 96 units the codes fell by 5 to 6, and Coff is now 4.69 C0.
 
