@@ -3,12 +3,13 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LEAVES := tswitch cap_array dac_driver drive_switch comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim check blocks crossings clean
+.PHONY: all netlist cosim layout check blocks crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -37,7 +38,7 @@ crossings: netlist cosim
 	@for bench in $(BLOCK_BENCHES) droop conversion; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
 
-check: netlist cosim blocks
+check: netlist cosim layout blocks
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
@@ -45,6 +46,15 @@ check: netlist cosim blocks
 
 clean:
 	rm -rf build
+
+layout: build/layout/cdac.gds
+
+# magic exits 0 after a failed command, and the kit's via procedures only print when they draw nothing
+build/layout/cdac.gds: layout/cdac.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/cdac.log 2>&1 < /dev/null
+	@! grep -i "error\|must be at least\|invalid command\|can't " $(@D)/cdac.log || { rm -f $@; exit 1; }
+	@test -s $@ || { cat $(@D)/cdac.log; exit 1; }
 
 cosim: build/cosim/sar_cosim.so
 
