@@ -426,6 +426,13 @@ foreach net {vcm sample sampleb} {
     tag $net metal3 $control_x($net) $low [expr {$control_x($net) + 1.0}] [expr {$low + 1.0}]
 }
 
+# placement map for the layout plot
+set map [open $out/cdac_placement.txt w]
+foreach {row column group} $placement {
+    puts $map [format "%s %.2f %.2f" $group [column_x $column] [row_y $row]]
+}
+close $map
+
 select top cell
 gds write $out/cdac.gds
 quit -noprompt
