@@ -48,9 +48,10 @@ proc tag {name layer x1 y1 x2 y2} {
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5.5 l 5.5]
 set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15]
 
-# trims keep the unit's pitch and contact side, and shrink the plate only
-set trim_size(cyetrim) 5.2
-set trim_size(cofftrim) 4.55
+# trims keep the unit's pitch and contact side, and shrink the plate only; their sizes and the way
+# each treats Magic's contact coupling inside a unit are given beside them in the schematic
+set trim_size(cyetrim) 5.4
+set trim_size(cofftrim) 4.35
 foreach trim {cyetrim cofftrim} {
     set trim_cell($trim) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $trim_size($trim) l $trim_size($trim)]
@@ -200,11 +201,11 @@ set placement [centroid $row_of_region(x) $columns \
     {b9 8 b8 4 b7 2 b6 1 cr 12 coff 2} \
     {{b5 cr} {} {dummy dummy cofftrim dummy}} {}]
 
-# Y side: the bridge sits at the X end of the lowest Y row, so its bottom plate route to the
-# X spine never runs under a Y plate
+# Y side: 62 units and two dummies; the bridge sits at the X end of the lowest Y row, so its bottom plate route to the
+# X spine never runs under a Y plate, and a Cye unit beside it keeps every switched bottom plate off x
 lappend placement {*}[centroid $row_of_region(y) $columns \
-    {b4 8 b3 4 b2 2 b1 1 cye 14} \
-    {{b0 cterm} {cye cyetrim} {}} {0 0 ca 0 1 ca}]
+    {b4 8 b3 4 b2 2 b1 1 cye 12} \
+    {{b0 cterm} {cye cye cyetrim} {dummy dummy}} {0 0 ca 0 1 ca 0 2 cye}]
 
 foreach row $row_of_region(z) {
     for {set c 0} {$c < $columns} {incr c} { lappend placement $row $c cz }
@@ -232,7 +233,7 @@ proc region_of {row} {
 set stub_side(x) -1
 set stub_side(z) -1
 set stub_side(y) 1
-set channel_half 0.5
+set channel_half 0.2
 set left_end [expr {[column_x -1] - 4.0}]
 set right_end [expr {[column_x $columns] + 3.5}]
 
@@ -251,7 +252,9 @@ foreach {row column group} $placement {
     put $cell $cx $cy
 
     # bottom plate down to its track, clear of the capm edge (capm.8)
-    via2 [expr {$cx + $size / 2.0 - 0.31}] [track_y $row $region $bottom]
+    set via_x [expr {$cx + $size / 2.0 - 0.31}]
+    via2 $via_x [track_y $row $region $bottom]
+    lappend track_start($row,$bottom) [expr {$via_x - 0.3}]
 
     if {$group eq "dummy"} {
         # top plate tied to the bottom plate's own contact strip
@@ -283,11 +286,9 @@ for {set row 0} {$row <= 15} {incr row} {
             set bridge_track_y $ty
             continue
         }
-        # no LSB-side track passes under the bridge, whose bottom plate is x
-        set start $left_end
-        if {$row == [lindex $row_of_region(y) 0] && $net ne "vss"} {
-            set start [expr {[column_x 2] - 3.0}]
-        }
+        # a track starts at its first plate, so that it passes as few gaps between plates as it can
+        if {![info exists track_start($row,$net)]} continue
+        set start [lindex [lsort -real $track_start($row,$net)] 0]
         set ty [track_y $row $region $net]
         rect metal2 $start [expr {$ty - 0.15}] [expr {$bus_x($net) + 1.0}] [expr {$ty + 0.15}]
         via2 [expr {$bus_x($net) + 0.5}] $ty
