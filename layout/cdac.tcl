@@ -267,6 +267,12 @@ foreach {row column group} $placement {
     }
 }
 
+# spines and their shield, left of the array
+set spine_left -16.0
+set spine_right -15.0
+set shield_left -17.5
+set shield_right -13.5
+
 # tracks, and the grounded metal1 shield under them
 set bus_left 141.5
 set bus_pitch 1.8
@@ -277,7 +283,7 @@ set bus_right [expr {$bus_x(b0) + 1.0}]
 for {set row 0} {$row <= 15} {incr row} {
     set region [region_of $row]
     set cy [row_y $row]
-    rect metal1 [expr {$left_end - 5.5}] [expr {$cy - 2.6}] [expr {$bus_left - 0.7}] [expr {$cy + 2.6}]
+    rect metal1 $shield_left [expr {$cy - 2.6}] [expr {$bus_left - 0.7}] [expr {$cy + 2.6}]
     foreach net $tracks($region) {
         if {$net eq "x"} {
             if {$row != [lindex $row_of_region(y) 0]} continue
@@ -310,10 +316,6 @@ foreach net $buses {
 }
 
 # grounded metal3 shield in every gap between rows and under the spines
-set spine_left -16.0
-set spine_right -15.0
-set shield_left -17.5
-set shield_right -13.5
 for {set row 0} {$row < 15} {incr row} {
     set gy [expr {[row_y $row] + $gap}]
     rect metal3 $shield_left [expr {$gy - 1.4}] [expr {$bus_x(vss) + 1.0}] [expr {$gy + 1.4}]
