@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl
-# writes build/layout/cdac.gds
+# writes build/layout/cdac.gds, and the placement map that doc/cdac_layout.py reads
 
 units internal
 snap internal
