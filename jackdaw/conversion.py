@@ -14,7 +14,6 @@ BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 DECK = """* conversion at {pressure} mmHg
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/cdac.spice"
 .include "{root}/spice/cdc_core.spice"
 .include "{root}/benches/sensor.spice"
 .param p_mmhg={pressure}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import ngspice
 
-COPIES = ("t", "plain")
+COPIES = ("t", "s", "plain")
 CASES = ("lo", "hi")
 NODES = ("x", "y", "z")
 DIFFERENCE = "xz"
@@ -19,18 +19,18 @@ HOLDS = ("10ms", "100ms")
 STEP_OF = {"x": "lsb_x", "y": "lsb_y", "z": "lsb_x", DIFFERENCE: "lsb_x"}
 
 
-def names():
-    drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in COPIES for case in CASES for node in STEP_OF for hold in HOLDS]
+def names(copies=COPIES):
+    drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in copies for case in CASES for node in STEP_OF for hold in HOLDS]
     return drifts + sorted(set(STEP_OF.values()))
 
 
-def droops(found):
+def droops(found, copies=COPIES):
     """Droop in LSB for every copy, case, node and hold time."""
     for step in set(STEP_OF.values()):
         if found[step] <= 0:
             raise ValueError(f"{step} = {found[step]:.3g} V: the LSB step must be positive")
     return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[STEP_OF[node]]
-            for copy in COPIES for case in CASES for node in STEP_OF for hold in HOLDS}
+            for copy in copies for case in CASES for node in STEP_OF for hold in HOLDS}
 
 
 def worst(table, copy, hold, nodes=NODES):
@@ -42,16 +42,21 @@ def worst(table, copy, hold, nodes=NODES):
     return picks[key], key
 
 
-def main():
+def main(copies):
+    if unknown := set(copies) - set(COPIES):
+        raise ValueError(f"unknown copies {', '.join(sorted(unknown))}")
     text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
     ngspice.check(text, "droop run")
-    table = droops(ngspice.values(text, names()))
+    table = droops(ngspice.values(text, names(copies)), copies)
     for (copy, case, node, hold), value in sorted(table.items()):
         print(f"droop_{copy}_{case}_{node}_{hold}_lsb = {value:.4f}")
     for figure, copy, hold, nodes in (("droop_lsb", "t", "10ms", NODES), ("droop_100ms_lsb", "t", "100ms", NODES),
+                                      ("droop_schematic_lsb", "s", "10ms", NODES),
                                       ("droop_plain_lsb", "plain", "10ms", NODES),
                                       ("droop_difference_lsb", "t", "10ms", (DIFFERENCE,)),
                                       ("droop_difference_100ms_lsb", "t", "100ms", (DIFFERENCE,))):
+        if copy not in copies:
+            continue
         value, (_, case, node, _) = worst(table, copy, hold, nodes)
         print(f"{figure} = {value:.4f}")
         print(f"{figure} is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
@@ -59,6 +64,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:] or COPIES)
     except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"droop: {error}")
