@@ -41,3 +41,18 @@ def test_difference_is_kept_out_of_the_node_figure():
     table = droop.droops(found(dv_t_lo_xz_10ms=2e-4, dv_t_hi_z_10ms=-1e-4))
     assert droop.worst(table, "t", "10ms")[0] == pytest.approx(0.5)
     assert droop.worst(table, "t", "10ms", (droop.DIFFERENCE,))[0] == pytest.approx(1.0)
+
+
+def test_one_copy_is_read_alone():
+    values = {name: 1e-5 for name in droop.names(("t",))}
+    values.update(lsb_x=2e-4, lsb_y=1e-2)
+    assert not any(name.startswith(("dv_s_", "dv_plain_")) for name in values)
+    table = droop.droops(values, ("t",))
+    assert {key[0] for key in table} == {"t"}
+
+
+def test_unknown_copy_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(ValueError):
+        droop.main(["t", "nocopy"])
