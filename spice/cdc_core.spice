@@ -29,6 +29,18 @@ xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vss dac_dr
 xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample_i sampleb_i vss cdac
 xcomp x z strobe rst_i comp_i vdda vss comparator
 
+* reference decoupling, mim over the drivers
+* a MOS gate would be four times denser, but the kit's models carry no gate tunnelling current to count against vref and vcm
+* 10.9 pF holds vref within 0.25 mV at the strobe, and more buys little because the plate drivers set the rest
+xdecapref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapref3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapref4 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapref5 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapref6 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF takes the sampling switches' charge when sample falls, about 0.6 fC, so vcm moves 0.3 mV instead of 40 mV
+xdecapcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * estimated wire loads until the core is drawn
 cw_strobe strobe vss 5f
 cw_sample sample_i vss 10f
