@@ -10,7 +10,8 @@ power over conversions 2 and 3 at 100 S/s
 .control
 set wr_singlescale
 tran 1u 30.1m 0 2u
-wrdata power.data v(vdda) i(vvdda) v(vref) i(vvref) v(vcm) i(vvcm) v(vddd) i(vvddd)
+* each supply's energy is its charge times the source's own voltage, ahead of the series resistor
+wrdata power.data v(vdda_s) i(vvdda) v(vref_s) i(vvref) v(vcm_s) i(vvcm) v(vddd_s) i(vvddd)
 quit
 .endc
 .end

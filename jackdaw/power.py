@@ -1,7 +1,8 @@
 """Delivered supply power, read from the power deck's waveforms.
 
-Energy that flows back into a supply is not credited, so each supply's power is the
-average of the positive part of v*i, where i is the current that it delivers.
+Each supply's energy is the charge that its bench source delivers times the source's own
+voltage, not the voltage of the node after its series resistor. Charge that flows back into
+a supply is not credited.
 """
 
 import os
@@ -16,24 +17,24 @@ ANALOG = ("vdda", "vref", "vcm")
 SUPPLIES = ANALOG + ("vddd",)
 
 
-def positive_energy(times, powers, start, stop):
-    """Integral of max(0, p) from start to stop, with p linear between samples."""
+def positive_area(times, values, start, stop):
+    """Integral of max(0, value) from start to stop, with value linear between samples."""
     if not times[0] <= start < stop <= times[-1]:
         raise ValueError(f"the window {start:.4g} to {stop:.4g} s lies outside the run ({times[0]:.4g} to {times[-1]:.4g} s)")
-    energy = 0.0
+    area = 0.0
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
         if right <= left:
             continue
         span = times[index] - times[index - 1]
-        slope = (powers[index] - powers[index - 1]) / span
-        first = powers[index - 1] + slope * (left - times[index - 1])
-        last = powers[index - 1] + slope * (right - times[index - 1])
-        energy += _positive_area(first, last, right - left)
-    return energy
+        slope = (values[index] - values[index - 1]) / span
+        first = values[index - 1] + slope * (left - times[index - 1])
+        last = values[index - 1] + slope * (right - times[index - 1])
+        area += _positive_trapezoid(first, last, right - left)
+    return area
 
 
-def _positive_area(first, last, width):
+def _positive_trapezoid(first, last, width):
     if first >= 0 and last >= 0:
         return 0.5 * (first + last) * width
     if first <= 0 and last <= 0:
@@ -42,8 +43,19 @@ def _positive_area(first, last, width):
     return 0.5 * high * width * high / (abs(first) + abs(last))
 
 
+def source_voltage(volts):
+    """The DC value of a bench source, which must not move during the run."""
+    level = volts[0]
+    if level <= 0 or any(abs(volt - level) > 1e-6 * level for volt in volts):
+        raise ValueError(f"a supply source is not a positive DC level ({min(volts):.6g} to {max(volts):.6g} V)")
+    return level
+
+
 def average_powers(columns, window=WINDOW):
-    """Average delivered power of each supply, in watts. columns: time, then voltage and source current of each supply."""
+    """Average delivered power of each supply, in watts.
+
+    columns: time, then the source's own voltage and its current for each supply in SUPPLIES.
+    """
     times, rest = columns[0], columns[1:]
     if len(rest) != 2 * len(SUPPLIES):
         raise ValueError(f"{len(rest)} columns where {2 * len(SUPPLIES)} were written")
@@ -51,8 +63,9 @@ def average_powers(columns, window=WINDOW):
     for index, name in enumerate(SUPPLIES):
         volts, amps = rest[2 * index], rest[2 * index + 1]
         # ngspice gives a source's current flowing into its positive terminal
-        delivered = [-v * i for v, i in zip(volts, amps)]
-        powers[name] = positive_energy(times, delivered, *window) / (window[1] - window[0])
+        delivered = [-amp for amp in amps]
+        charge = positive_area(times, delivered, *window)
+        powers[name] = source_voltage(volts) * charge / (window[1] - window[0])
     return powers
 
 
