@@ -83,6 +83,7 @@ vthreshold threshold 0 {vdd/2}
 .tran 10n {4*period} 0 2u
 
 .control
+set num_threads=1
 run
 let period = 1/1.1k
 let half = period/2

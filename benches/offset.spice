@@ -1,75 +1,129 @@
-offset: comparator trip point with its real loads, one mismatch sample a run
+offset: comparator trip point on the converter's loads, one mismatch sample a run
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6
 * gear and a tight reltol are needed, because with the defaults ngspice flips the output latch
 * spuriously on a long time step with no input moving
 .option method=gear reltol=1e-4
-.param mc_mm_switch=1
+.include ../spice/cdac.spice
+.include ../spice/cdc_core.spice
+.include sensor.spice
 
-* one decision a microsecond, 1 mV apart over +-15 mV, then 0.1 mV apart around the first flip
-.param period=1u
-.param ramp_start=2u
-.param centre=0
-.param span=30m
-.param ramp_time=30u
+* one decision a run, clocked through the macro's strobe gate
+* a 4 us period gives the trip point of a 1.1 kHz clock to within two bisection steps, in a fraction of the time
+.param period=4u
+.param half={period/2}
+.param edge=10n
+.param lag=20n
+.param shift=0
 
-* supplies
-vsupply supply 0 {vdd}
-rsupply supply vdda 10
-vlogic logic 0 {vdd}
-rlogic logic vddd 10
+* supplies and references with their source impedance
+* the reference steps by shift after sampling, which moves X alone through the sensor and the high plates
+vvdda vdda_s 0 {vdd}
+rvdda vdda_s vdda 10
+vvddd vddd_s 0 {vdd}
+rvddd vddd_s vddd 10
+vvref vref_s 0 pwl(0 {vref} {period+lag} {vref} {period+lag+edge} {vref+shift})
+rvref vref_s vref 1k
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 10k
 
-* differential ramp around vcm, inp plays X and inn plays Z
-vcmp cmp 0 pwl(0 {vcm+(centre-span/2)/2} {ramp_start} {vcm+(centre-span/2)/2} {ramp_start+ramp_time} {vcm+(centre+span/2)/2})
-vcmn cmn 0 pwl(0 {vcm-(centre-span/2)/2} {ramp_start} {vcm-(centre-span/2)/2} {ramp_start+ramp_time} {vcm-(centre+span/2)/2})
-rinp cmp inp 10k
-rinn cmn inn 10k
-cx inp 0 6.5p
-cz inn 0 6.2p
+* logic, with the drive swapped from the start so that X and Z are sampled at vcm
+* the plates hold code 454 (0111000110) of a 260 mmHg conversion at tt
+vclk clk_s 0 pulse({vdd} 0 {half} {edge} {edge} {half-edge} {period})
+rclk clk_s clk_in 1k
+xclkbuf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_2
+vrst rst_s 0 pwl(0 0 {half/2} 0 {half/2+edge} {vdd})
+rrst rst_s rst_n 1k
+vsample sample_s 0 pwl(0 {vdd} {half+lag} {vdd} {half+lag+edge} 0)
+rsample sample_s sample 1k
+vdrive drive_s 0 {vdd}
+rdrive drive_s drive 1k
+vcompen compen_s 0 pwl(0 0 {period+lag} 0 {period+lag+edge} {vdd})
+rcompen compen_s compen 1k
+vhigh high 0 {vdd}
+rdac9 0 dac9 1k
+rdac8 high dac8 1k
+rdac7 high dac7 1k
+rdac6 high dac6 1k
+rdac5 0 dac5 1k
+rdac4 0 dac4 1k
+rdac3 0 dac3 1k
+rdac2 high dac2 1k
+rdac1 high dac1 1k
+rdac0 0 dac0 1k
 
-* clock and clear
-vclock clock 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
-rclock clock clk 1k
-vclear clear 0 pwl(0 0 {period/4} 0 {period/4+10n} {vdd})
-rclear clear rst_n 1k
-
-xdut inp inn clk rst_n out vdda 0 comparator
-xload out 0 0 vddd vddd out_buffered sky130_fd_sc_hd__buf_1
-cwire out_buffered 0 5f
+xsensor x drvs 0 sensor p_mmhg=260
+xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ comp vref vcm vdda vddd 0 cdc_core
+xload comp 0 0 vddd vddd comp_read sky130_fd_sc_hd__buf_1
 
 * reference level for the output, not part of the circuit
 vthreshold threshold 0 {vdd/2}
 
-* longer steps let the latch flip spuriously even with the options above
-.tran 1n 32u 0 5n
+.save v(x) v(xcore.z) v(xcore.strobe) v(comp) v(threshold)
 
-* the differential is taken at the sources, so that kickback counts as offset
+* bisection on the reference step, 12 runs in all
+* the trip point is read as X - Z just before the strobe, so kickback during the decision counts as offset
+* every vector that outlives a run is made before the first one, because each run opens a new plot
 .control
-run
-let difference = v(cmp) - v(cmn)
-meas tran coarse find difference when v(out)=v(threshold) rise=1
-if coarse < -14.4m
-  echo "Error: the trip point lies below the ramp"
+set num_threads=1
+let period = 4u
+let stop = 2*period - 100n
+let max_step = period/400
+let steps = 10
+let bound = 40m
+let low_shift = -bound
+let high_shift = bound
+let low_input = 0
+let high_input = 0
+let trial = 0
+let runs = steps + 2
+while trial < runs
+  if trial eq 0
+    let shift = low_shift
+  end
+  if trial eq 1
+    let shift = high_shift
+  end
+  if trial > 1
+    let shift = (low_shift + high_shift) / 2
+  end
+  alterparam shift = $&shift
+  reset
+  tran 1n $&stop 0 $&max_step
+  let threshold = v(threshold)[0]
+  meas tran strobe when v(xcore.strobe)=v(threshold) rise=1
+  let moment = strobe - 20n
+  let difference = v(x) - v(xcore.z)
+  let point = floor(mean(time lt moment) * length(time) + 0.5)
+  let input = difference[point-1] + (difference[point] - difference[point-1]) * (moment - time[point-1]) / (time[point] - time[point-1])
+  let decision = v(comp)[length(time) - 1] gt threshold
+  echo "step $&trial: shift $&shift V, input $&input V, decision $&decision"
+  if trial eq 0
+    let low_input = input
+    if decision
+      echo "Error: the comparator decides high at the lowest step"
+    end
+  end
+  if trial eq 1
+    let high_input = input
+    if decision eq 0
+      echo "Error: the comparator decides low at the highest step"
+    end
+  end
+  if trial > 1
+    if decision
+      let high_shift = shift
+      let high_input = input
+    else
+      let low_shift = shift
+      let low_input = input
+    end
+  end
+  let trial = trial + 1
 end
-let fine_centre = coarse - 0.5m
-let fine_lowest = coarse - 1.4m
-set fine_lowest = "$&fine_lowest"
-alterparam centre = $&fine_centre
-alterparam span = 2m
-alterparam ramp_time = 20u
-reset
-tran 1n 22u 0 5n
-let difference = v(cmp) - v(cmn)
-meas tran trip find difference when v(out)=v(threshold) rise=1
-if trip < $fine_lowest
-  echo "Error: the trip point lies below the fine ramp"
-end
-let later_fall = 0
-meas tran later_fall when v(out)=v(threshold) fall=1
-if later_fall > 0
-  echo "Error: out fell after its first rise on a rising ramp"
-end
-let offset_mv = trip * 1000
-print offset_mv
+let offset_mv = 500 * (low_input + high_input)
+let resolution_uv = 1e6 * (high_input - low_input)
+print offset_mv resolution_uv
 .endc
 
 .end
