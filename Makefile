@@ -9,10 +9,10 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout check blocks crossings clean
+.PHONY: all netlist cosim layout plots check blocks crossings clean
 .DELETE_ON_ERROR:
 
-all: netlist cosim
+all: netlist cosim layout
 	signoff sim $(CONFIG) conversion --corner tt
 
 netlist: $(NETLISTS)
@@ -27,14 +27,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # each block's own bench at tt; their figures are printed, and no row judges them
 BLOCK_BENCHES := tswitch comparator drive_switch dac_driver
 
-blocks: netlist
+blocks: netlist layout
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/blocks/$$bench || exit 1; done
 
 # range crossings outside CI, with corners of their own beside the specification's
 CROSSINGS := ff_hot_low_supply,ss_cold_cap_low,ff_hot_cap_high
 
-crossings: netlist cosim
+crossings: netlist cosim layout
 	@for bench in $(BLOCK_BENCHES) droop conversion; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
 
@@ -48,6 +48,12 @@ clean:
 	rm -rf build
 
 layout: build/layout/cdac.gds
+
+# the committed plots, redrawn by hand after a layout change
+PYTHON_EXE ?= python3
+
+plots: layout
+	$(PYTHON_EXE) doc/cdac_layout.py
 
 # magic exits 0 after a failed command, and the kit's via procedures only print when they draw nothing
 build/layout/cdac.gds: layout/cdac.tcl

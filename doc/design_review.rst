@@ -28,8 +28,8 @@ First review
    * - DR3
      - C_Z sized by kT/C alone. At 1 pF one minimum n+ drain droops Z by 1.5 to 2.2 LSB at ff_hot.
      - blocks droop
-     - C_Z at least 4.2 pF for one unbalanced drain, or balanced junction leakage on Z. Z carries 6.1 pF (96 units) and the same balanced T-switch as X.
-     - droop deck prints Z on its own lines at 10 ms and 100 ms
+     - C_Z at least 4.2 pF for one unbalanced drain, or balanced junction leakage on Z. Z carries 96 units (6.1 pF at tt) and the same T-switch as X, with one minimum drain and no balance.
+     - droop deck prints Z on its own lines at 10 ms and 100 ms; Z sets the droop row on the extracted array
    * - DR4
      - A unit range of 64 to 67 fF cannot keep 20 codes at each end, and the start code shifts the window by 16 codes.
      - degrades range
@@ -54,11 +54,11 @@ First review
      - Trimming Cye to the node total ignores the X to Y coupling, which moves every LSB-side boundary by 15.5 Cxy / C0 LSB.
      - degrades DNL
      - Trim the ratio (Ca + Cxy) / C_Y from the extracted array, shield Y from X.
-     - still to come with the drawn array and the model's DNL row
+     - weights bench on the extracted array prints the X to Y coupling beyond the bridge and the LSB-side weight against one MSB unit; the model's DNL row is listed in signoff/pending
    * - DR9
      - A pfet drain used to balance junction leakage on X adds picoamperes of GIDL with no temperature slope.
      - blocks droop
-     - No pfet drain on a floating node; a pd2nw diode gives the p+ balance.
+     - No pfet drain on a floating node. The p+ balance was later dropped as well (CR1), so the node switch's n+ drain is the only junction on X, Y and Z.
      - droop deck prints GIDL current per node; the T-switch has NMOS only on the node
    * - DR10
      - An ESD diode on X would leak about 20 pA at 70 C.
@@ -86,10 +86,50 @@ Second reading
    * - SR1
      - Rows that the specification judges on the extracted array (codes, droop, INL and DNL) sit in a configuration of kind models, which simulates schematics and runs no DRC or LVS. A layout with 5 fF of X to Y coupling would move each LSB-side boundary by 1.2 LSB while every row still passed.
      - blocks sign-off
-     - The drawn cdac gets its own configuration of kind analog with DRC and LVS, and the droop, conversion and model benches load its extracted netlist and fail without it. Until then every figure is labelled schematic, and the extracted rows stay open.
-     - not built yet; listed in signoff/pending
+     - The drawn cdac has its own configuration of kind analog (signoff/cdac.toml) with DRC, LVS and the droop row on its extraction. In signoff/jackdaw.toml cdac carries its layout, so the droop, conversion and power benches simulate the extracted array.
+     - signoff/cdac.toml; cdac's layout key in signoff/jackdaw.toml
    * - SR2
      - The start code 1111110000 read as a dac vector, through the inverting drivers, starts all MSB plates low, so the DAC can remove at most 15 LSB and every code ends at 1023.
      - blocks function
      - The start is dac[9:0] = 0000010000, which sets plates b[9:0] = 1111101111. A dac bit at 1 pulls its plate low, in the logic, the driver and the model alike.
      - Icarus logic test checks the start vector; conversion bench shows codes in range at tt
+
+Review of the first circuit
+---------------------------
+
+The first circuit that converted at every corner was read as netlists, benches and waveforms, and its figures were recomputed by hand and rerun at extra temperatures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The droop row was met by a pd2nw diode that cancelled the node switch's n+ drain at exactly 70 C. The two junctions do not share a temperature slope, so between 40 C and 65 C the residue was 20 to 100 times the figure at 70 C, and a diode at half or twice its modelled leakage left 0.47 and 0.94 LSB.
+     - blocks droop on silicon
+     - The node switch is the narrowest nfet the kit draws (0.42/0.15 um, 0.1218 um2 and 1.42 um of drain, the same as the extraction reads), and no balancing junction is left, so no figure rests on a cancellation.
+     - droop and droop_temperature rows (ff, 0 C to 70 C, extracted array) in signoff/jackdaw.toml; droop row in signoff/cdac.toml. With no balancing junction, the halved and doubled copies have nothing to vary.
+   * - CR2
+     - The balancing diode was 0.29 x 0.43 um, below the smallest pd2nw the kit draws.
+     - blocks layout
+     - The diode is gone. Every device is drawn by the kit's generators at its schematic size.
+     - LVS of the drawn array in signoff/cdac.toml
+   * - CR3
+     - VREF and VCM had no decoupling on chip. VCM dipped when sample fell, and X-Z kicked 2 to 3 mV apart after each strobe, with 40 to 320 uV left at 10 ns.
+     - degrades margin
+     - VREF is decoupled by six 30 x 30 um MIM units (10.9 pF at tt) and VCM by one (1.8 pF), because the kit's MOS models carry no gate current that would show a MOS capacitor's leakage. The kick left at 10 ns comes from the comparator's input pair and the unequal loads of X and Z. It returns in precharge and is not carried into the next decision.
+     - comparator bench on the converter's loads prints the X-Z kick 10 ns after the strobe at 0 and 520 mmHg
+   * - CR4
+     - Power counted VREF at the node after the bench's source resistance rather than charge times the source's voltage.
+     - minor
+     - Every supply's energy is its delivered charge times its source's voltage.
+     - power bench; known-answer tests in tests/test_power.py that catch a factor of 2 and a swapped sign
+   * - CR5
+     - The comparator and offset benches held the inputs through 10 kohm, clocked at 1 MHz and bypassed the strobe gate. The droop bench left the comparator's gates off X and Z.
+     - minor
+     - The comparator and offset benches drive the whole macro, so X and Z float on the real array and the strobe passes the and2b gate. The offset bench runs at a 4 us period. One run of the same 20 mismatch samples at 1.1 kHz gave every trip point within 0.08 mV of the 4 us run (sigma 1.519 mV against 1.512 mV, schematic). The droop bench hangs the comparator on X and Z.
+     - comparator, offset and droop benches
