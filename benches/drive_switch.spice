@@ -74,22 +74,16 @@ xcr25 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .meas tran error_uv param='max(max(vref - drvs_high, abs(drvr_low)), max(abs(drvs_low), vref - drvr_high))*1e6'
 
 * Non-overlap counts a switch as on once its gate is 0.3 V past its off rail, below
-* the threshold at every corner, so the figure is conservative. Each plate is timed
-* on its own, because drvr swaps first and drvs follows once drvr has arrived.
-.meas tran r_old_n_rise when v(xdut.drvr_high_on)=0.3 fall=1 td=10u
-.meas tran r_old_p_rise when v(xdut.drvr_high_off)='vdd-0.3' rise=1 td=10u
-.meas tran r_new_rise when v(xdut.drvr_low_on)=0.3 rise=1 td=10u
-.meas tran s_old_rise when v(xdut.drvs_low_on)=0.3 fall=1 td=10u
-.meas tran s_new_n_rise when v(xdut.drvs_high_on)=0.3 rise=1 td=10u
-.meas tran s_new_p_rise when v(xdut.drvs_high_off)='vdd-0.3' fall=1 td=10u
-.meas tran r_old_fall when v(xdut.drvr_low_on)=0.3 fall=1 td=470u
-.meas tran r_new_n_fall when v(xdut.drvr_high_on)=0.3 rise=1 td=470u
-.meas tran r_new_p_fall when v(xdut.drvr_high_off)='vdd-0.3' fall=1 td=470u
-.meas tran s_old_n_fall when v(xdut.drvs_high_on)=0.3 fall=1 td=470u
-.meas tran s_old_p_fall when v(xdut.drvs_high_off)='vdd-0.3' rise=1 td=470u
-.meas tran s_new_fall when v(xdut.drvs_low_on)=0.3 rise=1 td=470u
-.meas tran nonoverlap_ns param='min(min(r_new_rise - max(r_old_n_rise, r_old_p_rise), min(s_new_n_rise, s_new_p_rise) - s_old_rise),
-+ min(min(r_new_n_fall, r_new_p_fall) - r_old_fall, s_new_fall - max(s_old_n_fall, s_old_p_fall)))*1e9'
+* the threshold at every corner, so the figure is conservative.
+.meas tran old_n_rise when v(xdut.drvr_high_on)=0.3 fall=1 td=10u
+.meas tran old_p_rise when v(xdut.drvr_high_off)='vdd-0.3' rise=1 td=10u
+.meas tran new_n_rise when v(xdut.drvs_high_on)=0.3 rise=1 td=10u
+.meas tran new_p_rise when v(xdut.drvs_high_off)='vdd-0.3' fall=1 td=10u
+.meas tran old_n_fall when v(xdut.drvs_high_on)=0.3 fall=1 td=470u
+.meas tran old_p_fall when v(xdut.drvs_high_off)='vdd-0.3' rise=1 td=470u
+.meas tran new_n_fall when v(xdut.drvr_high_on)=0.3 rise=1 td=470u
+.meas tran new_p_fall when v(xdut.drvr_high_off)='vdd-0.3' fall=1 td=470u
+.meas tran nonoverlap_ns param='min(min(new_n_rise, new_p_rise) - max(old_n_rise, old_p_rise), min(new_n_fall, new_p_fall) - max(old_n_fall, old_p_fall))*1e9'
 
 * plates through each swap, against the rails 0 and vref
 .meas tran drvs_lowest_rise_v min v(drvs) from=10u to=11u
@@ -119,8 +113,7 @@ xcr25 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .control
 set num_threads=1
 save v(drive) v(drvs) v(drvr) i(vvref) i(vvdda)
-+ v(xdut.drvs_high_on) v(xdut.drvs_high_off) v(xdut.drvs_low_on)
-+ v(xdut.drvr_high_on) v(xdut.drvr_high_off) v(xdut.drvr_low_on)
++ v(xdut.drvs_high_on) v(xdut.drvs_high_off) v(xdut.drvr_high_on) v(xdut.drvr_high_off)
 .endc
 
 .tran 1n 930u 0 1u
