@@ -1,4 +1,4 @@
-drive_switch settling, non-overlap and energy
+drive_switch settling, non-overlap, plate extremes and energy
 
 .include sensor.spice
 
@@ -84,6 +84,18 @@ xcr25 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .meas tran new_n_fall when v(xdut.drvr_high_on)=0.3 rise=1 td=470u
 .meas tran new_p_fall when v(xdut.drvr_high_off)='vdd-0.3' fall=1 td=470u
 .meas tran nonoverlap_ns param='min(min(new_n_rise, new_p_rise) - max(old_n_rise, old_p_rise), min(new_n_fall, new_p_fall) - max(old_n_fall, old_p_fall))*1e9'
+
+* plates through each swap, against the rails 0 and vref
+.meas tran drvs_lowest_rise_v min v(drvs) from=10u to=11u
+.meas tran drvs_highest_rise_v max v(drvs) from=10u to=11u
+.meas tran drvr_lowest_rise_v min v(drvr) from=10u to=11u
+.meas tran drvr_highest_rise_v max v(drvr) from=10u to=11u
+.meas tran drvs_lowest_fall_v min v(drvs) from=470u to=471u
+.meas tran drvs_highest_fall_v max v(drvs) from=470u to=471u
+.meas tran drvr_lowest_fall_v min v(drvr) from=470u to=471u
+.meas tran drvr_highest_fall_v max v(drvr) from=470u to=471u
+.meas tran beyond_rails_v param='max(max(max(-drvs_lowest_rise_v, -drvr_lowest_rise_v), max(-drvs_lowest_fall_v, -drvr_lowest_fall_v)),
++ max(max(drvs_highest_rise_v, drvr_highest_rise_v), max(drvs_highest_fall_v, drvr_highest_fall_v)) - vref)'
 
 * energy drawn per swap, 390 us windows
 .meas tran vref_charge_rise integ i(vvref) from=9u to=400u
