@@ -63,6 +63,21 @@ Diode balance
 Balance trimmed at one temperature
    The first T-switch put a 2/0.15 um M1 on each node and cancelled its n+ drain leakage (about 240 fA at ff_hot) with a pd2nw diode whose perimeter was trimmed to null Z at exactly 70 C. The two junctions do not share a temperature slope, the kit varies neither with process nor mismatch, and the diode was below the smallest pd2nw the kit draws. Between 40 C and 65 C the residue was 20 to 100 times the figure at 70 C. M1 is now the narrowest device the kit draws (0.42/0.15 um, 0.1218 um2 of drain), and no balancing junction is left. Each node leaks about 72 fA at ff_hot and 70 C, and Z, which sets the droop, stays at 0.29 LSB over 10 ms. The droop rows are judged from 0 C to 70 C, and droop falls steadily with temperature.
 
+Bottom plate beside the bridge
+   In the first placement a bit 2 unit sat next to the bridge's bottom plate and coupled 0.31 fF into X, so bit 2 read 3.7 % heavy on the extracted array. A Cye unit now sits beside the bridge.
+
+Tracks under the bridge
+   The bottom-plate tracks of bits 3 to 0 ran under the bridge and each coupled 0.85 fF into X. Every track now starts at its first plate.
+
+Wiring on Y
+   About 130 fF of wiring on Y, which the schematic does not have, left the LSB side 3.7 % light with the schematic's Cye. Cye was retrimmed on the extracted array to 27 units and a 5.4 um unit, which brings the LSB side to 0.9997 of one MSB unit at tt (weights testbench). That wiring does not follow the MIM corners, so the ratio moves to 1.0038 at ss_cold and 0.9949 at ff_hot.
+
+Contact coupling in the extraction
+   Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, and trimming to it would move both ends of the range by 31 to 97 codes on silicon. The extracted netlist keeps it, so conversions on it read every unit about 5.5 % large and the codes sit low, with 28 codes left at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg. Cye keeps the coupling, because it is on every unit on both sides of the bridge ratio.
+
+Gate contacts of the node switches
+   The kit generator's unused lower gate contacts broke the metal1 minimum area rule (met1.6). The layout script grows them.
+
 Coff
    4.6 C0 gave margins of 33 and 26 codes at the two ends of the range, and 4.49 C0 made them equal. Once CZ grew to 96 units the codes fell by 5 to 6, and Coff is now 4.69 C0.
 
@@ -78,6 +93,9 @@ Logic leakage at ff_hot
 Floating stack node in the non-overlap gates
    With the drive high for a whole conversion, both inputs of one NOR gate stay high, and the node between its two series pfets floated. At ss_cold, where the leakage of the long pfets is below gmin, this one node made a conversion at 390 mmHg take 7 minutes. A minimum pfet held off from vdda on each stack node now pins it at vdda by its leakage, and the same conversion takes 34 s.
 
+Floating plates in the break-before-make gap
+   Both plates floated for the few nanoseconds of the gap. In the converter DRVR fell first, and DRVS followed X down to -0.30 V. At the end of a conversion the DAC's return to the start code pushed the floating DRVS to 2.17 V (tt, schematic). A first fix swapped DRVR first and released DRVS once a sense on DRVR showed it at its new rail. DRVS then stayed within 0.09 V of the rails, but X fell by the whole Cr step and the MSB step before DRVS rose, to 0.097 V at ss_cold, which breaks the 0.2 V swing budget. Raising the sense threshold did not help, because the gates after the sense took longer than DRVR's fall. Both plates now swap together again, with 0.5 um gates so that the gap is short, a DRVS pull-up four times the DRVR switch and a DRVS pull-down twice it. Every plate stays within 0.1 V of its rails in the drive_switch testbench at the three corners, and the lowest X in a conversion is 0.354 V at ss_cold. The non-overlap is now 0.12 ns to 0.55 ns, which is enough because an overlap only costs a little charge from VREF.
+
 Non-overlap
    With L = 0.5 um delay inverters the non-overlap was only 0.09 ns. L = 1 um NOR gates and L = 2 um delay inverters give 1.4 ns to 3.1 ns.
 
@@ -89,3 +107,15 @@ Analysis run twice
 
 Settling measure caught a later crossing
    ``rise=last td=`` found a bump at the opposite edge and reported 460 us of settling. Each ``when`` measure is now limited to its own half period with ``from`` and ``to``.
+
+Six-digit time substitution
+   ngspice's ``$&vector`` substitution keeps six significant digits, so a time near 1 ms passed to ``meas ... at=`` lands up to 5 ns off, and the first comparator testbench read its input inside the kick. Times are now found by indexing the time vector, and the input is read 20 ns before the strobe, because the strobe starts to move X before it crosses mid-rail.
+
+Vectors lost between runs
+   In a ``.control`` loop, vectors first made after a ``tran`` belong to that run's plot and are gone after the next run. They are now created before the first run.
+
+Decisions of one LSB at ff_hot
+   On the converter's loads at ff_hot the 0 mmHg copy decided +0.58 mV (1 LSB) as low three times, because the systematic trip point on those loads lies above 1 LSB. The comparator testbench now decides +-2 LSB. The offset is constant and the host's fit removes it.
+
+Mismatch draws outside signoff
+   Running the ``run.sp`` of a mismatch sample in plain ngspice draws differently from the same deck under signoff (sample 1 gave -1.006 mV alone and -0.497 mV under signoff). Comparisons with mismatch, such as the offset testbench at two clock rates, are made through ``signoff sim``.

@@ -23,6 +23,7 @@ DECK = """* conversion at {pressure} mmHg
 * one conversion after reset, read on the next cycle 0
 .tran 1u {stop} 0 {max_step}
 {measures}
+* extremes through the hold and the swap back at the end of the conversion
 .meas tran y_min min v(xcore.xcdac.y) from={hold} to={end}
 .meas tran y_max max v(xcore.xcdac.y) from={hold} to={end}
 .meas tran x_min min v(x) from={hold} to={end}
@@ -35,7 +36,7 @@ def deck(pressure, header, netlist, max_step):
     read = 11.25 * PERIOD
     measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + ["valid"])
     return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD:.6e}",
-                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + 1e-6:.6e}", end=f"{11 * PERIOD:.6e}")
+                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + 1e-6:.6e}", end=f"{11.1 * PERIOD:.6e}")
 
 
 def convert(pressure, folder, header, netlist, supply, library, max_step="2u"):
