@@ -133,3 +133,8 @@ The first circuit that converted at every corner was read as netlists, benches a
      - minor
      - The comparator and offset benches drive the whole macro, so X and Z float on the real array and the strobe passes the and2b gate. The offset bench runs at a 4 us period. One run of the same 20 mismatch samples at 1.1 kHz gave every trip point within 0.08 mV of the 4 us run (sigma 1.519 mV against 1.512 mV, schematic). The droop bench hangs the comparator on X and Z.
      - comparator, offset and droop benches
+   * - CR6
+     - During the break-before-make gap both plates floated, and DRVS was pulled to -0.29 V and +2.10 V for about 12 ns, forward biasing the drive switch's drains by 0.3 V.
+     - minor
+     - Both plates swap in one short break-before-make step, with 0.5 um gates, a DRVS pull-up four times the DRVR switch and a DRVS pull-down twice it, so DRVS rises while DRVR and the MSB plate fall. A first fix that waited for DRVR before releasing DRVS bounded the plates but let X fall to 0.097 V at ss_cold, and was dropped.
+     - drive_switch bench prints the lowest and highest DRVS and DRVR at each swap edge and beyond_rails_v; conversion bench prints the lowest X through the whole conversion and the swap back

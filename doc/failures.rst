@@ -96,6 +96,9 @@ Floating stack node in the non-overlap gates
 Floating plates in the break-before-make gap
    Both plates floated for the few nanoseconds of the gap. In the converter DRVR fell first, and DRVS followed X down to -0.30 V. At the end of a conversion the DAC's return to the start code pushed the floating DRVS to 2.17 V (tt, schematic). A first fix swapped DRVR first and released DRVS once a sense on DRVR showed it at its new rail. DRVS then stayed within 0.09 V of the rails, but X fell by the whole Cr step and the MSB step before DRVS rose, to 0.097 V at ss_cold, which breaks the 0.2 V swing budget. Raising the sense threshold did not help, because the gates after the sense took longer than DRVR's fall. Both plates now swap together again, with 0.5 um gates so that the gap is short, a DRVS pull-up four times the DRVR switch and a DRVS pull-down twice it. Every plate stays within 0.1 V of its rails in the drive_switch testbench at the three corners, and the lowest X in a conversion is 0.354 V at ss_cold. The non-overlap is now 0.12 ns to 0.55 ns, which is enough because an overlap only costs a little charge from VREF.
 
+Stack node of the non-overlap gates at ss_cold with low passives
+   Once the gates went to 0.5 um, the series pfet under each NOR's stack node leaked more than the 0.42/0.15 um pfet that pins the node at vdda. With both inputs high the node settled near 1.17 V between two leakages far below gmin, and at the crossing corner ss_cold_cap_low the conversion at 130 mmHg took steps of 2 ns through every evaluation and ran for more than 15 minutes (under signoff's ngspice settings, and in 100 s without them). The pinning pfet is now 2/0.15 um, and the same conversion takes 16 s.
+
 Non-overlap
    With L = 0.5 um delay inverters the non-overlap was only 0.09 ns. L = 1 um NOR gates and L = 2 um delay inverters give 1.4 ns to 3.1 ns.
 

@@ -20,8 +20,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3[1:0] W=0.84 L=0.5 nf=1 mult
 T {short, swap starts early} 340 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M4[1:0] W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {short, swap starts early} 340 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {held off, its leakage pins the stack node at vdda while both inputs are high} 540 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5[1:0] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {held off, its leakage pins the stack node at vdda while both inputs are high;
+wide enough to outleak the 0.5 um pfet below it at ss_cold} 540 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M6[1:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {short, swap starts early} 340 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M7[1:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
