@@ -2,7 +2,7 @@
 
 Jackdaw-cdc is a 10-bit successive-approximation capacitance-to-digital converter for the pressure channel of an implantable intracranial-pressure monitor, on SKY130 at transistor level. It converts at 100 S/s from a 1.1 kHz clock, on under 30 nW of analog power, from 1.62 V to 1.98 V and 0 C to 70 C.
 
-The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase from VREF, so the charge left on X is VREF times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch, whose middle node is held at VCM while the switch is off, so the off device sees almost no drain-source voltage and charge holds over the 10 ms conversion. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
+The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase from VREF, so the charge left on X is VREF times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch, whose middle node is held at VCM while the switch is off, so the off device sees almost no drain-source voltage and charge holds over the 10 ms conversion. The switch on each node is the narrowest nfet the kit draws, so that its drain junction, which sets the droop, is as small as it can be. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
 
 ## Block diagram
 
@@ -22,55 +22,70 @@ The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared elect
 
 | Block | Source | Function |
 |---|---|---|
-| tswitch | xschem/tswitch.sch | purging T-switch, NMOS only on the node, pd2nw diode balancing the node's junction leakage |
-| cap_array | xschem/cap_array.sch | 221 MIM units of 63.8 fF: split DAC, bridge, Cye, Cr, Coff and CZ |
-| cdac | spice/cdac.spice | cap_array with T-switches on X, Y and Z |
+| tswitch | xschem/tswitch.sch | purging T-switch, three minimum nfets, one minimum drain on the node |
+| cap_array | xschem/cap_array.sch | 219 MIM units of 63.8 fF and two trim units: split DAC, bridge, Cye, Cr, Coff and CZ |
+| cdac | spice/cdac.spice, layout/cdac.tcl | cap_array with T-switches on X, Y and Z; the drawn block |
 | dac_driver | xschem/dac_driver.sch | bottom-plate inverters on VREF; a dac bit at 1 pulls its plate low |
-| drive_switch | xschem/drive_switch.sch | transmission-gate half-bridge drive, break before make |
+| drive_switch | xschem/drive_switch.sch | transmission-gate half-bridge drive, both plates swapped in one short break-before-make step |
 | comparator | xschem/comparator.sch | StrongARM latch with a set-reset output latch cleared by rst_n |
-| cdc_core | spice/cdc_core.spice | the analog macro, with kit buffers on every logic pin |
+| cdc_core | spice/cdc_core.spice | the analog macro, with kit buffers on every logic pin and MIM decoupling on VREF (10.9 pF) and VCM (1.8 pF) |
 | sar_logic | rtl/sar_logic.sv | conversion control; sample released by a falling-edge register |
 
 The start vector is dac[9:0] = 0000010000, which leaves the plate of LSB-side bit 4 low while sampling (plates b[9:0] = 1111101111). Y then stays between VCM - 15/64 VREF and VCM + 16/64 VREF.
 
+## Layout
+
+The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in Magic from the kit's own generators, with `make layout`. The 219 units and two trim units sit on an 8.56 um by 11.2 um grid, in a ring of dummy units tied to vss: six rows of CZ, four rows of the X side and four rows of the Y side. The bit groups of each side are placed in point-symmetric pairs, so each group's centroid is at the centre of its region. Bottom plates are routed on metal2 over a grounded metal1 shield. The top plates of X and Z reach metal4 channels below their rows and those of Y a channel above, every channel over a grounded metal3 strip, and a grounded metal4 strip separates the X and Y rows. The node switch on X, Y and Z is the generator's 0.42/0.15 um nfet with its outer drain on the node. `make plots` redraws the plot below from the built layout.
+
+![cdac layout](doc/cdac_layout.png)
+
+The drawn block has its own sign-off configuration, `signoff/cdac.toml`, which holds DRC, LVS and the droop row on its extraction. In `signoff/jackdaw.toml` cdac carries its layout, so the droop, conversion, power, offset and comparator benches simulate the extracted array, while every other block is simulated from its schematic. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, so the rows below that name the extracted array read that way in its report although cdac is simulated from its extraction.
+
+Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low, with 28 codes left at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
+
 ## Results
 
-Every figure below is from the schematic (kit devices, estimated wire loads, no layout). The array is not drawn yet, so no figure is from an extracted layout, and the model rows have no model yet. Each figure comes from the bench named beside it, in the run `signoff run signoff/jackdaw.toml` of the commit that holds this README.
+Each figure below comes from the CI run (`.ci/run` from a fresh clone, `signoff run` on both configurations) of commit 955671f, whose circuits, benches and layout are those of the commit that holds this README, unless another run is named beside it. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. No figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| codes_typical (fit error) | 1 LSB | 0.5 LSB | | | conversion, schematic |
-| codes_corners (fit error) | 2 LSB | 0.5 LSB | 0.5 LSB | 0.75 LSB | conversion, schematic |
-| droop, 10 ms | 0.5 LSB | | | 0.0012 LSB | droop, schematic |
-| droop, 100 ms (stretch) | 0.5 LSB | | | 0.012 LSB | droop, schematic |
-| droop with plain switches | printed | | | 0.95 LSB | droop, schematic |
-| analog power | 30 nW | 3.79 nW | | | power, schematic |
-| comparator offset sigma (stretch) | 3 mV | 2.16 mV | | | offset, schematic, 20 samples |
+| codes_typical (fit error) | 1 LSB | 0 LSB | | | conversion, extracted |
+| codes_corners (fit error) | 2 LSB | 0 LSB | 0.5 LSB | 0.5 LSB | conversion, extracted |
+| droop, 10 ms, 70 C | 0.5 LSB | | | 0.257 LSB | droop, extracted |
+| droop_temperature, 10 ms, 0 C to 70 C | 0.5 LSB | | | 0.0037 to 0.257 LSB | droop, extracted |
+| droop of the drawn block alone | 0.5 LSB | | | 0.258 LSB | droop in signoff/cdac.toml, extracted |
+| droop_10sps, 100 ms (stretch) | 0.5 LSB | | | 2.57 LSB, missed | droop, extracted |
+| droop_plain, plain switches | printed | | | 0.283 LSB | droop, schematic copy |
+| analog power | 30 nW | 4.70 nW | | | power, extracted |
+| offset_sigma (stretch), 20 samples | 3 mV | 2.60 mV | | | offset, extracted |
 | logic bench failures | 0 | 0 | | | logic, RTL and synthesised netlist |
 | outputs unknown after reset | 0 | 0 | | | logic, RTL and synthesised netlist |
+| DRC errors, LVS of cdac | 0, match | 0, match | | | signoff/cdac.toml |
 | INL, DNL, code noise, model agreement | | open | | | model not built |
 | routing, setup and hold of the logic | | open | | | flow not built |
 
-Raw codes at 0, 130, 260, 390 and 520 mmHg (schematic, conversion bench) are 167, 310, 454, 597 and 741 at tt, 61, 185, 310, 434 and 559 at ss_cold, and 297, 463, 630, 797 and 964 at ff_hot, so the two ends of the range keep 61 and 59 codes of margin. Y stays between 0.568 V and 1.354 V at tt, 0.423 V and 1.218 V at ss_cold, and 0.514 V and 1.492 V at ff_hot. The lowest X is 0.377 V at tt and 0.267 V at ss_cold. At tt it falls at the drive swap, when DRVR falls a few nanoseconds before DRVS rises (waveform read outside CI). No junction on X comes near forward bias.
+Raw codes at 0, 130, 260, 390 and 520 mmHg are 124, 260, 396, 532 and 668 at tt, 28, 147, 265, 384 and 503 at ss_cold, and 240, 397, 553, 710 and 867 at ff_hot (conversion, extracted). Through the whole conversion and the swap back at its end, X stays between 0.360 V and 1.034 V at tt, 0.306 V and 0.924 V at ss_cold, and 0.491 V and 1.235 V at ff_hot, and Y between 0.475 V and 1.353 V at tt, 0.424 V and 1.221 V at ss_cold, and 0.641 V and 1.489 V at ff_hot. The analog power at tt is 1.06 nW from VDDA, 3.60 nW from VREF and 0.04 nW from VCM, each the delivered charge times its source's voltage. The logic interface buffers draw 0.26 nW from VDDD, which is reported apart (power, extracted).
 
-The analog power at tt is 1.07 nW from VDDA, 2.71 nW from VREF and 0.02 nW from VCM. The logic interface buffers draw 0.25 nW from VDDD, which is reported apart (power bench, schematic).
+Z sets the droop. Each node carries one 0.42/0.15 um drain, which leaks 72 fA at ff_hot and 70 C on X, Y and Z alike (droop, schematic copy), and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.257 LSB at 70 C to 0.098 LSB at 60 C, 0.037 LSB at 50 C, 0.015 LSB at 40 C and 0.0037 LSB at 0 C. The difference X - Z, which is what the comparator sees, drifts 0.050 LSB over 10 ms because both nodes leak the same way. The schematic copy of the array droops 0.283 LSB, and the plain copy with M1 alone droops the same, because every node is sampled at VCM and the purge of the middle node changes only the channel current, which is below 0.01 fA in both. Over 100 ms the droop is 2.57 LSB, so the stretch row at 10 S/s is missed.
 
-The plain copy in the droop bench has M1 alone on each node and no balancing diode, so about 240 fA of junction leakage flows from every node, and Z sets its droop. Channel leakage is below 0.01 fA in both copies, because every node is sampled at VCM, so the difference between the two copies is the junction balance and not the purge of the middle node (droop bench at ff_hot, schematic). The balance of the n+ drain against the pd2nw diode is set at 70 C. The two junction models do not share one temperature slope, so the T-switch array leaks more between 40 C and 60 C than at 70 C (a scratch run at ff outside CI gave 5 to 18 fA on one node between 40 C and 60 C), which is about 0.05 LSB over 10 ms by hand, inside the droop limit, but is not a row.
+On the extracted array the LSB side weighs 0.9997 of one MSB unit at tt, 1.0038 at ss_cold and 0.9949 at ff_hot, because about 130 fF of wiring on Y does not follow the MIM corners. The coupling from X to Y beyond the bridge is -0.12 fF (weights, `signoff sim signoff/cdac.toml weights --corner tt,ss_cold,ff_hot`, extracted).
+
+On the converter's loads the comparator decides +-2 LSB of X (+-1.10 mV at 0 mmHg and +-0.94 mV at 520 mmHg at tt) correctly at every corner. The X-Z kick left 10 ns after the strobe is -262 uV and 79 uV at tt, -265 uV and 10 uV at ss_cold, and -203 uV and 229 uV at ff_hot, at 0 and 520 mmHg. It comes from the input pair and the unequal loads of X and Z, and it returns in precharge. The delay is 31 ns at tt, 55 ns at ss_cold and 21 ns at ff_hot (comparator, `signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot` at commit 955671f, extracted). The offset sigma is 2.60 mV over the 20 fixed-seed samples (offset, extracted) and 2.56 mV with the array's schematic (`signoff sim signoff/jackdaw.toml offset --corner tt --schematic`). An earlier run, made before the drive switch and the DAC driver were changed and redrawn, gave 1.51 mV. A run of the present netlist with the comparator's earlier drawing gave 2.72 mV, so its redraw is not the cause. Each sample's draws follow the order of every device in the netlist, but 20 samples estimate a sigma to about 16 %, so the change is larger than a new draw alone would explain, and its cause was not traced.
 
 The open items, with their reasons, are listed in `signoff/pending`, which `make check` prints.
 
 ## Using it
 
-`make` netlists the schematics, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes and the two code rows. Until the model exists, the row model_agreement is printed as not measured, and `make` exits with an error for that reason alone.
+`make` netlists the schematics, draws the layout, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes and the two code rows. Until the model exists, the row model_agreement is printed as not measured, and `make` exits with an error for that reason alone.
 
-`make check` runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make check` runs the tests, then `signoff run` on every configuration in `signoff/` (signoff/cdac.toml for the drawn array, signoff/jackdaw.toml for the converter), and prints `signoff/pending`. `make plots` redraws the layout plot.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this design flow, which judges every bench against the specification's limits. Only a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Icarus Verilog, Yosys with read_slang, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest.
+Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Magic, Netgen, KLayout (and its Python module, through `PYTHON_EXE`, for the layout plot), Icarus Verilog, Yosys with read_slang, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest.
 
-`make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI.
+`make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI, and it ends with an error while the conversion bench prints no model_agreement figure.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) took 313 s and 323 s in two runs on 8 cores.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 955671f took 371 s on 8 cores.
