@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import codes, ngspice
+from . import codes, model, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.1e3
@@ -76,6 +76,22 @@ def main():
         print(f"{node}_lowest_v = {min(lowest[node]):.4f}")
         print(f"{node}_highest_v = {max(highest[node]):.4f}")
     print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
+
+    # the model at the same corner, from its own block runs in this folder
+    converter = model.from_environment(folder / "model")
+    for line in model.describe(converter):
+        print(f"model_{line}" if not line.startswith("#") else line)
+    predicted = [converter.convert(pressure) for pressure in codes.PRESSURES_MMHG]
+    for pressure, code in zip(codes.PRESSURES_MMHG, predicted):
+        print(f"model_code_{pressure}mmhg = {code}")
+    print(f"model_agreement_lsb = {agreement(predicted, results)}")
+
+
+def agreement(predicted, simulated):
+    """Largest difference between model and transistor codes, in LSB."""
+    if len(predicted) != len(simulated) or not simulated:
+        raise ValueError("the model and the transistors must give a code at each pressure")
+    return abs(codes.worst([model_code - code for model_code, code in zip(predicted, simulated)]))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,438 @@
+"""Behavioural model of the converter, with its parameters taken from block runs at one corner.
+
+While it holds, X keeps its sampled charge, so a trial moves it by
+
+    V_X - V_CM = sum_k w_k (V_k - V_k,sample) / C_X
+
+over every plate k: the ten DAC plates, DRVS under the sensor and the offset capacitor, and DRVR
+under the reference. w_k is the charge that plate k pushes into X per volt with X held, through the
+bridge for the plates on Y, and C_X is all the capacitance of X with Y free. The comparator keeps a
+bit when X - Z, less the comparator's offset, is positive. Leakage adds charge to X, Y and Z along
+the conversion, and sampled kT/C noise and the comparator's own noise are drawn as Gaussians.
+"""
+
+import math
+import os
+import random
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+PERIOD = 1 / 1.1e3
+RANGE_MMHG = (0, 520)
+BITS = 10
+START = 0b00000_10000
+DAC_PLATES = tuple(f"b{bit}" for bit in range(9, -1, -1))
+PLATES = DAC_PLATES + ("drvs", "drvr")
+ON_Y = ("b4", "b3", "b2", "b1", "b0")
+TEMPERATURES = (0, 27, 40, 50, 60, 70)
+
+# sensor bench model: the slope of the sensing capacitor, which the block run takes at 0 mmHg
+SENSOR_SLOPE = 2.2e-15
+
+# the integrator's weighting of the comparator noise is taken from 1 Hz up
+NOISE_FROM_HZ = 1.0
+
+
+@dataclass
+class Array:
+    weight: dict
+    y_gain: dict
+    c_x: float
+    c_z: float
+    c_xz: float
+    y_from_x: float
+
+    def lsb_charge(self, vref):
+        """One LSB of charge at X: bit 5 is one MSB unit, 32 LSB."""
+        return vref * self.weight["b5"] / 32
+
+
+@dataclass
+class Leakage:
+    """Current into each node in amperes. Y is switched by a copy of X's switch, so it leaks as X does."""
+    levels: list
+    into_x: list
+    into_z: float
+
+    def at(self, level):
+        levels, currents = self.levels, self.into_x
+        if level <= levels[0]:
+            return currents[0]
+        for low, high, current_low, current_high in zip(levels, levels[1:], currents, currents[1:]):
+            if level <= high:
+                return current_low + (current_high - current_low) * (level - low) / (high - low)
+        return currents[-1]
+
+
+@dataclass
+class Comparator:
+    offset: float
+    pedestal: float
+    noise: float
+
+
+@dataclass
+class Converter:
+    array: Array
+    leakage: Leakage
+    comparator: Comparator
+    vref: float
+    vcm: float
+    temperature: float = 27.0
+    period: float = PERIOD
+    log: list = field(default_factory=list)
+
+    def capacitance_x(self, pressure):
+        return self.array.c_x + SENSOR_SLOPE * pressure
+
+    def levels(self, dac, drive):
+        """Plate voltages: a DAC bit of 1 pulls its plate low, and the drive swaps DRVS and DRVR."""
+        found = {plate: self.vref * (1 - (dac >> (9 - index) & 1)) for index, plate in enumerate(DAC_PLATES)}
+        found["drvs"], found["drvr"] = (self.vref, 0.0) if drive else (0.0, self.vref)
+        return found
+
+    def steps(self, pressure, dac):
+        """Movement of X and Y from the sample to a trial, without leakage."""
+        before, after = self.levels(START, False), self.levels(dac, True)
+        moved = {plate: after[plate] - before[plate] for plate in PLATES}
+        weight = dict(self.array.weight, drvs=self.array.weight["drvs"] + SENSOR_SLOPE * pressure)
+        step_x = sum(weight[plate] * moved[plate] for plate in PLATES) / self.capacitance_x(pressure)
+        step_y = sum(self.array.y_gain[plate] * moved[plate] for plate in ON_Y) + self.array.y_from_x * step_x
+        return step_x, step_y
+
+    def convert(self, pressure, noise=None):
+        """One conversion; noise is a random.Random for the noisy model, or None."""
+        array, leakage, comparator = self.array, self.leakage, self.comparator
+        c_x = self.capacitance_x(pressure)
+        sampled = 0.0
+        if noise is not None:
+            sampled = noise.gauss(0.0, math.sqrt(BOLTZMANN * (self.temperature + 273.15) * (1 / c_x + 1 / array.c_z)))
+
+        # leaked charge on X, Y and Z, first over the half period before the first trial
+        held_x = held_y = held_z = 0.0
+        level_x = level_y = self.vcm
+        rising = 0.5 * self.period
+        code = 0
+        for bit in range(BITS - 1, -1, -1):
+            trial = code | 1 << bit
+            step_x, step_y = self.steps(pressure, trial)
+            held_x += leakage.at(level_x) * rising
+            held_y += leakage.at(level_y) * rising
+            held_z += leakage.into_z * rising
+            level_x, level_y = self.vcm + step_x, self.vcm + step_y
+            held_x += leakage.at(level_x) * 0.5 * self.period
+            held_y += leakage.at(level_y) * 0.5 * self.period
+            held_z += leakage.into_z * 0.5 * self.period
+            rising = 0.5 * self.period
+
+            drift_x = (held_x + array.y_from_x * held_y) / c_x
+            drift_z = held_z / array.c_z
+            difference = comparator.pedestal + step_x * (1 - array.c_xz / array.c_z) + drift_x - drift_z + sampled
+            if noise is not None:
+                difference += noise.gauss(0.0, comparator.noise)
+            if difference > comparator.offset:
+                code = trial
+        return code
+
+    def droop_lsb(self, pressure, periods=BITS):
+        """Code error that leakage alone causes by the last decision, for X - Z against one LSB at X."""
+        c_x = self.capacitance_x(pressure)
+        level = self.vcm
+        into_x = self.leakage.at(level) * periods * self.period
+        into_y = self.leakage.at(level) * periods * self.period
+        drift = (into_x + self.array.y_from_x * into_y) / c_x - self.leakage.into_z * periods * self.period / self.array.c_z
+        return abs(drift) / (self.array.lsb_charge(self.vref) / c_x)
+
+
+def ramp(converter, points_per_code=16, noise=None):
+    """Pressures of a slow ramp over the range and the code of each, with several points per code."""
+    low, high = RANGE_MMHG
+    span = abs(converter.convert(high) - converter.convert(low))
+    count = max(2, points_per_code * span + 1)
+    pressures = [low + (high - low) * index / (count - 1) for index in range(count)]
+    return pressures, [converter.convert(pressure, noise) for pressure in pressures]
+
+
+def linearity(codes):
+    """INL and DNL of each inner code from a ramp's code record, by code density, in LSB.
+
+    The mean count of the inner codes is one LSB, so INL is taken against the line through the ends.
+    """
+    lowest, highest = min(codes), max(codes)
+    inner = range(lowest + 1, highest)
+    if len(inner) < 2:
+        raise ValueError("the ramp crosses fewer than two inner codes")
+    counts = {code: 0 for code in inner}
+    for code in codes:
+        if code in counts:
+            counts[code] += 1
+    mean = sum(counts.values()) / len(counts)
+    dnl = {code: counts[code] / mean - 1 for code in inner}
+    # INL of each code's lower transition, the DNL of the codes below it added up
+    inl, total = {}, 0.0
+    for code in inner:
+        inl[code] = total
+        total += dnl[code]
+    return inl, dnl
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    return max(values, key=abs)
+
+
+def code_noise(clean, noisy):
+    """Code noise with quantization, in LSB rms, from a noiseless and a noisy record of one ramp.
+
+    Each point's input is placed within its noiseless code by its position in the run of points
+    that give that code, so a noiseless converter shows the quantization alone, 1/sqrt(12) LSB.
+    """
+    if len(clean) != len(noisy) or not clean:
+        raise ValueError("the two records must cover the same ramp")
+    inputs, start = [], 0
+    while start < len(clean):
+        end = start
+        while end < len(clean) and clean[end] == clean[start]:
+            end += 1
+        length = end - start
+        inputs += [clean[start] + (index + 0.5) / length for index in range(length)]
+        start = end
+    return math.sqrt(sum((code - value + 0.5) ** 2 for code, value in zip(noisy, inputs)) / len(clean))
+
+
+def integrated_noise(frequencies, densities, window):
+    """RMS input noise of an integrator over the window, from an input-referred density in V/sqrt(Hz)."""
+    if len(frequencies) < 2 or len(frequencies) != len(densities):
+        raise ValueError("the noise spectrum needs at least two points")
+    total = 0.0
+    points = [(f, d) for f, d in zip(frequencies, densities) if f >= NOISE_FROM_HZ]
+    for (f_low, d_low), (f_high, d_high) in zip(points, points[1:]):
+        weight_low, weight_high = sinc(math.pi * f_low * window) ** 2, sinc(math.pi * f_high * window) ** 2
+        total += 0.5 * (d_low ** 2 * weight_low + d_high ** 2 * weight_high) * (f_high - f_low)
+    return math.sqrt(total)
+
+
+def sinc(x):
+    return 1.0 if x == 0 else math.sin(x) / x
+
+
+# block runs
+
+BLOCKS = """* model parameters: the array's weights, its nodes' leakage and the comparator's noise
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/sensor.spice"
+
+* array on its loads, the sensor at 0 mmHg and the comparator precharged on x and z
+* x and z are held at vcm, so the charge that a plate pushes through them is its weight
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb 0 cdac
+xsensor x drvs 0 sensor p_mmhg=0
+xcomp x z strobe rst_n out vdda 0 comparator
+vx x 0 dc {{vcm}} ac 0
+vz z 0 dc {{vcm}} ac 0
+vvcm vcm 0 {{vcm}}
+vsample sample 0 0
+vsampleb sampleb 0 {{vdd}}
+vstrobe strobe 0 0
+vrst rst_n 0 {{vdd}}
+vvdda vdda 0 {{vdd}}
+{plates}
+
+* comparator noise: a second comparator evaluating, its drains held 0.15 V below vdda inside the
+* integration window and its latch held off, so only the input pair and tail reach the drains
+xnoisy inp vcm on rst_n out_noisy vdda 0 comparator
+von on 0 {{vdd}}
+vinp inp 0 dc {{vcm}} ac 1
+vdrainp xnoisy.drain_p 0 {{vdd - 0.15}}
+vdrainn xnoisy.drain_n 0 {{vdd - 0.15}}
+vsetn xnoisy.set_n 0 {{vdd}}
+vresetn xnoisy.reset_n 0 {{vdd}}
+hdrainp currentp 0 vdrainp 1
+hdrainn currentn 0 vdrainn 1
+
+.control
+set num_threads=1
+set wr_singlescale
+let omega = 2 * pi * 1e6
+
+* input-referred noise of the comparator, first, so that its spectrum is the plot noise1
+noise v(currentp, currentn) vinp dec 20 1 10g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+
+* one plate at a time
+foreach plate {plate_names}
+  alter @v{{$plate}}[acmag] = 1
+  ac lin 1 1meg 1meg
+  let w_{{$plate}} = imag(vx#branch) / omega
+  let g_{{$plate}} = real(v(xcdac.y))
+  print w_{{$plate}} g_{{$plate}}
+  alter @v{{$plate}}[acmag] = 0
+end
+
+* x and z driven alone
+alter @vx[acmag] = 1
+ac lin 1 1meg 1meg
+let c_x = -imag(vx#branch) / omega
+let c_xz = imag(vz#branch) / omega
+let y_from_x = real(v(xcdac.y))
+print c_x c_xz y_from_x
+alter @vx[acmag] = 0
+alter @vz[acmag] = 1
+ac lin 1 1meg 1meg
+let c_z = -imag(vz#branch) / omega
+print c_z
+alter @vz[acmag] = 0
+
+* leakage with x swept over the supply, z at vcm, at the corner and over the temperature range
+dc vx 0 {vdd} {sweep_step}
+wrdata leakage.txt i(vx) i(vz)
+foreach temperature {temperatures}
+  option temp=$temperature
+  dc vx 0 {vdd} {sweep_step}
+  wrdata leakage_{{$temperature}}.txt i(vx) i(vz)
+end
+.endc
+.end
+"""
+
+PLATE_SOURCE = "v{plate} {plate} 0 dc {level} ac 0"
+
+
+def blocks_deck(header, netlist, vdd):
+    # the plates of a trial after the swap: they are linear, so any level serves
+    plates = "\n".join(PLATE_SOURCE.format(plate=plate, level="{vref}" if plate != "drvr" else "0") for plate in PLATES)
+    return BLOCKS.format(header=header, netlist=netlist, root=ROOT, plates=plates, plate_names=" ".join(PLATES),
+                         vdd=vdd, sweep_step=vdd / 18, temperatures=" ".join(map(str, TEMPERATURES)))
+
+
+TRIP = """* model parameters: the comparator's trip point on the converter's loads
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/cdc_core.spice"
+.include "{root}/benches/sensor.spice"
+.include "{root}/benches/trip.spice"
+.end
+"""
+
+
+def array_from(found):
+    weight = {plate: found[f"w_{plate}"] for plate in PLATES}
+    y_gain = {plate: found[f"g_{plate}"] for plate in ON_Y}
+    for plate, value in weight.items():
+        if value <= 0:
+            raise ngspice.SimulationError(f"plate {plate} pushes {value:.3g} F into X: a weight must be positive")
+    for name in ("c_x", "c_z"):
+        if found[name] <= 0:
+            raise ngspice.SimulationError(f"{name} = {found[name]:.3g} F: a capacitance must be positive")
+    return Array(weight, y_gain, found["c_x"], found["c_z"], found["c_xz"], found["y_from_x"])
+
+
+def leakage_from(path, vcm):
+    levels, into_x, into_z = ngspice.table(path, 2)
+    middle = min(range(len(levels)), key=lambda index: abs(levels[index] - vcm))
+    return Leakage(levels, into_x, into_z[middle])
+
+
+def noise_from(path, window):
+    frequencies, densities = ngspice.table(path, 1)
+    return integrated_noise(frequencies, densities, window)
+
+
+BLOCK_VALUES = [f"w_{plate}" for plate in PLATES] + [f"g_{plate}" for plate in PLATES] + ["c_x", "c_xz", "y_from_x", "c_z"]
+TRIP_VALUES = ["offset_mv", "resolution_uv", "pedestal_uv", "integration_ns"]
+
+
+def measure(folder, header, netlist, vdd, vref, vcm, temperature):
+    """Run the block decks in folder and build the converter that they describe."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "blocks.sp"
+    deck.write_text(blocks_deck(header, netlist, vdd))
+    found = ngspice.values(ngspice.run(deck, folder / "blocks.log"), BLOCK_VALUES)
+    array = array_from(found)
+    leakage = leakage_from(folder / "leakage.txt", vcm)
+
+    deck = folder / "trip.sp"
+    deck.write_text(TRIP.format(header=header, netlist=netlist, root=ROOT))
+    trip = ngspice.values(ngspice.run(deck, folder / "trip.log"), TRIP_VALUES)
+    if trip["integration_ns"] <= 0:
+        raise ngspice.SimulationError(f"integration window of {trip['integration_ns']:.3g} ns")
+    noise = noise_from(folder / "noise.txt", trip["integration_ns"] * 1e-9)
+    comparator = Comparator(trip["offset_mv"] * 1e-3, trip["pedestal_uv"] * 1e-6, noise)
+
+    converter = Converter(array, leakage, comparator, vref, vcm, temperature)
+    converter.log += [f"trip search resolution {trip['resolution_uv']:.1f} uV",
+                      f"integration window {trip['integration_ns']:.2f} ns"]
+    converter.leakage_by_temperature = {t: leakage_from(folder / f"leakage_{t}.txt", vcm) for t in TEMPERATURES}
+    return converter
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM")
+    if missing := [name for name in names if name not in os.environ]:
+        raise ngspice.SimulationError(f"{', '.join(missing)} not set: run this through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def from_environment(folder=None):
+    given = environment()
+    return measure(folder or Path(given["SIGNOFF_DIR"]) / "model", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"],
+                   float(given["SIGNOFF_VDD"]), float(given["SIGNOFF_VREF"]), float(given["SIGNOFF_VCM"]),
+                   float(given["SIGNOFF_TEMP"]))
+
+
+def describe(converter):
+    """Parameter lines, for the log of a run."""
+    array, vref = converter.array, converter.vref
+    lsb = array.lsb_charge(vref)
+    lines = [f"weight_{plate}_lsb = {array.weight[plate] * vref / lsb:.4f}" for plate in PLATES]
+    lines += [f"c_x_pf = {array.c_x * 1e12:.4f}", f"c_z_pf = {array.c_z * 1e12:.4f}",
+              f"c_xz_ff = {array.c_xz * 1e15:.4f}", f"y_from_x = {array.y_from_x:.5f}",
+              f"leakage_x_fa = {converter.leakage.at(converter.vcm) * 1e15:.3f}",
+              f"leakage_z_fa = {converter.leakage.into_z * 1e15:.3f}",
+              f"offset_mv = {converter.comparator.offset * 1e3:.4f}",
+              f"pedestal_uv = {converter.comparator.pedestal * 1e6:.2f}",
+              f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}"]
+    return lines + [f"# {line}" for line in converter.log]
+
+
+def main():
+    converter = from_environment()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    for line in describe(converter):
+        print(line)
+    print("# comparator_noise_uv is an estimate from .noise over the integration window; ngspice devices are silent in transient")
+
+    pressures, clean = ramp(converter)
+    inl, dnl = linearity(clean)
+    noisy = [converter.convert(pressure, random.Random(f"{seed}:{index}")) for index, pressure in enumerate(pressures)]
+    noise = code_noise(clean, noisy)
+    print(f"ramp_points = {len(pressures)}")
+    print(f"code_0mmhg = {clean[0]}")
+    print(f"code_520mmhg = {clean[-1]}")
+
+    for temperature, leakage in sorted(converter.leakage_by_temperature.items()):
+        held = Converter(converter.array, leakage, converter.comparator, converter.vref, converter.vcm, temperature)
+        print(f"leakage_droop_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1]):.4f}")
+        print(f"leakage_droop_10sps_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1], 10 * BITS):.4f}")
+
+    print(f"inl_lsb = {abs(worst(inl.values())):.4f}")
+    print(f"dnl_lsb = {abs(worst(dnl.values())):.4f}")
+    print("# code_noise_lsb includes quantization and rests on the comparator noise estimate from .noise")
+    print(f"code_noise_lsb = {noise:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"model: {error}")
