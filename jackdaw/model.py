@@ -351,21 +351,29 @@ BLOCK_VALUES = [f"w_{plate}" for plate in PLATES] + [f"g_{plate}" for plate in P
 TRIP_VALUES = ["offset_mv", "resolution_uv", "pedestal_uv", "integration_ns"]
 
 
+def read_blocks(text):
+    return array_from(ngspice.values(text, BLOCK_VALUES))
+
+
+def read_trip(text):
+    trip = ngspice.values(text, TRIP_VALUES)
+    if trip["integration_ns"] <= 0:
+        raise ngspice.SimulationError(f"integration window of {trip['integration_ns']:.3g} ns")
+    return trip
+
+
 def measure(folder, header, netlist, vdd, vref, vcm, temperature):
     """Run the block decks in folder and build the converter that they describe."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "blocks.sp"
     deck.write_text(blocks_deck(header, netlist, vdd))
-    found = ngspice.values(ngspice.run(deck, folder / "blocks.log"), BLOCK_VALUES)
-    array = array_from(found)
+    array = read_blocks(ngspice.run(deck, folder / "blocks.log"))
     leakage = leakage_from(folder / "leakage.txt", vcm)
 
     deck = folder / "trip.sp"
     deck.write_text(TRIP.format(header=header, netlist=netlist, root=ROOT))
-    trip = ngspice.values(ngspice.run(deck, folder / "trip.log"), TRIP_VALUES)
-    if trip["integration_ns"] <= 0:
-        raise ngspice.SimulationError(f"integration window of {trip['integration_ns']:.3g} ns")
+    trip = read_trip(ngspice.run(deck, folder / "trip.log"))
     noise = noise_from(folder / "noise.txt", trip["integration_ns"] * 1e-9)
     comparator = Comparator(trip["offset_mv"] * 1e-3, trip["pedestal_uv"] * 1e-6, noise)
 
@@ -422,8 +430,8 @@ def main():
 
     for temperature, leakage in sorted(converter.leakage_by_temperature.items()):
         held = Converter(converter.array, leakage, converter.comparator, converter.vref, converter.vcm, temperature)
-        print(f"leakage_droop_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1]):.4f}")
-        print(f"leakage_droop_10sps_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1], 10 * BITS):.4f}")
+        print(f"droop_xz_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1]):.4f}")
+        print(f"droop_xz_10sps_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1], 10 * BITS):.4f}")
 
     print(f"inl_lsb = {abs(worst(inl.values())):.4f}")
     print(f"dnl_lsb = {abs(worst(dnl.values())):.4f}")

@@ -1,0 +1,138 @@
+import math
+import random
+from pathlib import Path
+
+import pytest
+
+from jackdaw import conversion, model, ngspice
+
+CASES = Path(__file__).parent / "cases"
+UNIT = 64e-15
+VREF = 1.8
+POINTS = 16
+
+
+def ideal(noise=0.0, doubled=None, temperature=27.0):
+    """A converter with exact binary weights, no leakage and no offset."""
+    units = {"b9": 16, "b8": 8, "b7": 4, "b6": 2, "b5": 1, "b4": 0.5, "b3": 0.25, "b2": 0.125, "b1": 0.0625, "b0": 0.03125}
+    weight = {plate: count * UNIT for plate, count in units.items()}
+    if doubled:
+        weight[doubled] *= 2
+    weight["drvs"], weight["drvr"] = 1.9e-12, 1.6e-12
+    y_gain = {plate: 0.0 for plate in model.ON_Y}
+    array = model.Array(weight, y_gain, c_x=7e-12, c_z=6e-12, c_xz=0.0, y_from_x=0.0)
+    leakage = model.Leakage([0.0, VREF], [0.0, 0.0], 0.0)
+    return model.Converter(array, leakage, model.Comparator(0.0, 0.0, noise), VREF, VREF / 2, temperature)
+
+
+def lsb_at_x(converter):
+    return converter.array.lsb_charge(VREF) / converter.capacitance_x(260)
+
+
+# linearity
+
+def test_perfect_array_has_no_inl_or_dnl_beyond_the_ramp_resolution():
+    _, codes = model.ramp(ideal(), POINTS)
+    inl, dnl = model.linearity(codes)
+    assert abs(model.worst(inl.values())) <= 1 / POINTS + 1e-9
+    assert abs(model.worst(dnl.values())) <= 1 / POINTS + 1e-9
+
+
+def test_doubled_bit_weight_raises_inl_past_one_lsb():
+    _, codes = model.ramp(ideal(doubled="b3"), POINTS)
+    inl, dnl = model.linearity(codes)
+    assert abs(model.worst(inl.values())) > 1
+    assert abs(model.worst(dnl.values())) > 0.75
+
+
+def test_missing_code_reads_as_dnl_of_minus_one():
+    record = [10] * 4 + [11] * 4 + [13] * 8 + [14] * 4 + [15] * 4
+    _, dnl = model.linearity(record)
+    assert dnl[12] == pytest.approx(-1)
+    assert dnl[13] == pytest.approx(1)
+
+
+def test_record_with_too_few_codes_fails():
+    with pytest.raises(ValueError):
+        model.linearity([5, 5, 6, 6])
+
+
+@pytest.mark.parametrize("values, expected", [([0.3, -0.8], -0.8), ([-0.8, 0.3], -0.8), ([0.2, 0.9], 0.9), ([0.9, 0.2], 0.9)])
+def test_worst_value_is_picked_in_either_order(values, expected):
+    assert model.worst(values) == expected
+
+
+@pytest.mark.parametrize("predicted, simulated", [([124, 260, 398], [124, 261, 396]), ([124, 261, 396], [124, 260, 398])])
+def test_agreement_is_the_largest_difference_in_either_order(predicted, simulated):
+    assert conversion.agreement(predicted, simulated) == 2
+
+
+def test_agreement_needs_a_code_at_each_pressure():
+    with pytest.raises(ValueError):
+        conversion.agreement([124, 260], [124, 260, 396])
+
+
+# noise
+
+def test_noiseless_converter_shows_quantization_alone():
+    converter = ideal(temperature=-273.15)
+    pressures, clean = model.ramp(converter, POINTS)
+    noisy = [converter.convert(pressure, random.Random(index)) for index, pressure in enumerate(pressures)]
+    assert model.code_noise(clean, noisy) == pytest.approx(1 / math.sqrt(12), rel=0.01)
+
+
+def test_known_noise_gives_its_code_noise():
+    sigma_lsb = 0.5
+    converter = ideal(temperature=-273.15)
+    converter.comparator.noise = sigma_lsb * lsb_at_x(converter)
+    pressures, clean = model.ramp(converter, POINTS)
+    noisy = [converter.convert(pressure, random.Random(index)) for index, pressure in enumerate(pressures)]
+    expected = math.sqrt(1 / 12 + sigma_lsb ** 2)
+    assert model.code_noise(clean, noisy) == pytest.approx(expected, rel=0.1)
+
+
+def test_white_noise_through_the_integrator():
+    density, window = 20e-9, 10e-9
+    frequencies = [10 ** (exponent / 20) for exponent in range(0, 201)]
+    estimate = model.integrated_noise(frequencies, [density] * len(frequencies), window)
+    assert estimate == pytest.approx(density / math.sqrt(2 * window), rel=0.02)
+
+
+def test_records_of_unequal_length_fail():
+    with pytest.raises(ValueError):
+        model.code_noise([1, 2, 3], [1, 2])
+
+
+# simulator output
+
+def test_complete_block_log_gives_the_array():
+    array = model.read_blocks((CASES / "model_blocks_ok.log").read_text())
+    assert array.weight["b9"] / array.weight["b5"] == pytest.approx(16, rel=0.01)
+    assert array.c_x == pytest.approx(6.887e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["model_blocks_truncated.log", "model_blocks_garbled.log"])
+def test_cut_or_garbled_block_log_fails(case):
+    with pytest.raises(ngspice.SimulationError):
+        model.read_blocks((CASES / case).read_text())
+
+
+def test_complete_trip_log_gives_the_comparator():
+    trip = model.read_trip((CASES / "model_trip_ok.log").read_text())
+    assert trip["integration_ns"] == pytest.approx(8.525)
+
+
+@pytest.mark.parametrize("case", ["model_trip_truncated.log", "model_trip_negative.log"])
+def test_cut_or_impossible_trip_log_fails(case):
+    with pytest.raises(ngspice.SimulationError):
+        model.read_trip((CASES / case).read_text())
+
+
+def test_noise_spectrum_is_read():
+    estimate = model.noise_from(CASES / "model_noise_ok.txt", 8.5e-9)
+    assert 0 < estimate < 1e-3
+
+
+def test_cut_noise_spectrum_fails():
+    with pytest.raises(ngspice.SimulationError):
+        model.noise_from(CASES / "model_noise_truncated.txt", 8.5e-9)
