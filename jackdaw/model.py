@@ -409,7 +409,8 @@ def describe(converter):
               f"leakage_z_fa = {converter.leakage.into_z * 1e15:.3f}",
               f"offset_mv = {converter.comparator.offset * 1e3:.4f}",
               f"pedestal_uv = {converter.comparator.pedestal * 1e6:.2f}",
-              f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}"]
+              f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}",
+              f"comparator_noise_lsb = {converter.comparator.noise / (lsb / array.c_x):.4f}"]
     return lines + [f"# {line}" for line in converter.log]
 
 
@@ -424,6 +425,9 @@ def main():
     inl, dnl = linearity(clean)
     noisy = [converter.convert(pressure, random.Random(f"{seed}:{index}")) for index, pressure in enumerate(pressures)]
     noise = code_noise(clean, noisy)
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "model/ramp.csv", "w") as record:
+        record.write("pressure_mmhg,code,noisy_code\n")
+        record.writelines(f"{pressure:.5f},{code},{noisy_code}\n" for pressure, code, noisy_code in zip(pressures, clean, noisy))
     print(f"ramp_points = {len(pressures)}")
     print(f"code_0mmhg = {clean[0]}")
     print(f"code_520mmhg = {clean[-1]}")
