@@ -45,7 +45,9 @@ T {long for matching and leakage} 740 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MLAT[1:0] W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {long for matching} 740 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=MIN[1:0] W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {6 um2 for offset, short for little kickback} 740 60 0 0 0.2 0.2 {}
+T {6 um2 for offset, short for little kickback;
+gm gives 0.16 to 0.21 mV rms (0.30 to 0.37 LSB),
+a .noise estimate, in the 0.5 LSB noise share} 740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MTAIL W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {weak, keeps the pair near threshold for little kickback} 740 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MPRETAIL W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
