@@ -54,7 +54,7 @@ First review
      - Trimming Cye to the node total ignores the X to Y coupling, which moves every LSB-side boundary by 15.5 Cxy / C0 LSB.
      - degrades DNL
      - Trim the ratio (Ca + Cxy) / C_Y from the extracted array, shield Y from X.
-     - weights bench on the extracted array prints the X to Y coupling beyond the bridge and the LSB-side weight against one MSB unit; the model's DNL row is listed in signoff/pending
+     - weights bench on the extracted array prints the X to Y coupling beyond the bridge and the LSB-side weight against one MSB unit; the model bench takes every weight from the extracted array and holds DNL to its row at three corners over 10 samples, and the planted fault cye_unit_on_bit4 must miss that row
    * - DR9
      - A pfet drain used to balance junction leakage on X adds picoamperes of GIDL with no temperature slope.
      - blocks droop
@@ -87,12 +87,12 @@ Second reading
      - Rows that the specification judges on the extracted array (codes, droop, INL and DNL) sit in a configuration of kind models, which simulates schematics and runs no DRC or LVS. A layout with 5 fF of X to Y coupling would move each LSB-side boundary by 1.2 LSB while every row still passed.
      - blocks sign-off
      - The drawn cdac has its own configuration of kind analog (signoff/cdac.toml) with DRC, LVS and the droop row on its extraction. In signoff/jackdaw.toml cdac carries its layout, so the droop, conversion and power benches simulate the extracted array.
-     - signoff/cdac.toml; cdac's layout key in signoff/jackdaw.toml
+     - signoff/cdac.toml; cdac's layout key in signoff/jackdaw.toml; the model bench reads its weights and capacitances from the extracted array
    * - SR2
      - The start code 1111110000 read as a dac vector, through the inverting drivers, starts all MSB plates low, so the DAC can remove at most 15 LSB and every code ends at 1023.
      - blocks function
      - The start is dac[9:0] = 0000010000, which sets plates b[9:0] = 1111101111. A dac bit at 1 pulls its plate low, in the logic, the driver and the model alike.
-     - Icarus logic test checks the start vector; conversion bench shows codes in range at tt
+     - Icarus logic test checks the start vector; conversion bench shows codes in range at every corner, and the model, which sets its plates by the same rule, agrees with them
 
 Review of the first circuit
 ---------------------------
