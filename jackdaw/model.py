@@ -113,22 +113,21 @@ class Converter:
         if noise is not None:
             sampled = noise.gauss(0.0, math.sqrt(BOLTZMANN * (self.temperature + 273.15) * (1 / c_x + 1 / array.c_z)))
 
-        # leaked charge on X, Y and Z, first over the half period before the first trial
+        # charge leaked onto X, Y and Z since the sample was released at a falling edge; each trial
+        # starts at a rising edge and is decided at the next falling edge, half a period apart
         held_x = held_y = held_z = 0.0
         level_x = level_y = self.vcm
-        rising = 0.5 * self.period
+        half = 0.5 * self.period
         code = 0
         for bit in range(BITS - 1, -1, -1):
             trial = code | 1 << bit
             step_x, step_y = self.steps(pressure, trial)
-            held_x += leakage.at(level_x) * rising
-            held_y += leakage.at(level_y) * rising
-            held_z += leakage.into_z * rising
+            held_x += leakage.at(level_x) * half
+            held_y += leakage.at(level_y) * half
             level_x, level_y = self.vcm + step_x, self.vcm + step_y
-            held_x += leakage.at(level_x) * 0.5 * self.period
-            held_y += leakage.at(level_y) * 0.5 * self.period
-            held_z += leakage.into_z * 0.5 * self.period
-            rising = 0.5 * self.period
+            held_x += leakage.at(level_x) * half
+            held_y += leakage.at(level_y) * half
+            held_z += leakage.into_z * self.period
 
             drift_x = (held_x + array.y_from_x * held_y) / c_x
             drift_z = held_z / array.c_z
@@ -140,7 +139,7 @@ class Converter:
         return code
 
     def droop_lsb(self, pressure, periods=BITS):
-        """Code error that leakage alone causes by the last decision, for X - Z against one LSB at X."""
+        """Code error that leakage alone causes by the last decision, with every node at VCM, for X - Z against one LSB at X."""
         c_x = self.capacitance_x(pressure)
         level = self.vcm
         into_x = self.leakage.at(level) * periods * self.period
