@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout plots check blocks crossings clean
+.PHONY: all netlist cosim layout plots check blocks crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim layout
@@ -38,7 +38,7 @@ crossings: netlist cosim layout
 	@for bench in $(BLOCK_BENCHES) droop conversion; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
 
-check: netlist cosim layout blocks
+check: netlist cosim layout blocks flow
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
@@ -61,6 +61,14 @@ build/layout/cdac.gds: layout/cdac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/cdac.log 2>&1 < /dev/null
 	@! grep -i "error\|must be at least\|invalid command\|can't " $(@D)/cdac.log || { rm -f $@; exit 1; }
 	@test -s $@ || { cat $(@D)/cdac.log; exit 1; }
+
+# the SAR logic through the kit's stock OpenROAD flow, logged in build/flow/flow.log
+FLOW_RESULTS := build/flow/results/sky130hd/sar_logic/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc flow/run.sh
+	flow/run.sh
 
 cosim: build/cosim/sar_cosim.so
 
