@@ -1,4 +1,4 @@
-"""Logic bench: the self-checking Icarus testbench on the RTL and on the synthesised netlist."""
+"""Logic bench: the self-checking Icarus testbench on the RTL, the synthesised netlist and the routed netlist."""
 
 import os
 import re
@@ -13,6 +13,13 @@ BENCH = ROOT / "tests/logic/sar_logic_tb.sv"
 RTL = ROOT / "rtl/sar_logic.sv"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+MODELS = [CELLS / "verilog/primitives.v", CELLS / "verilog/sky130_fd_sc_hd.v"]
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
+# routed build from make flow
+FLOW = ROOT / "build/flow"
+FLOW_SOURCES = [RTL, ROOT / "flow/config.mk", ROOT / "flow/sar_logic.sdc", ROOT / "flow/run.sh"]
+ROUTED = "sky130hd/sar_logic/base"
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -67,25 +74,45 @@ def synthesise(folder):
     return netlist
 
 
+def built(name):
+    """A file of the routed build, which must be newer than every source of the flow."""
+    path = FLOW / name
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, run make flow")
+    stale = [source.name for source in FLOW_SOURCES if source.stat().st_mtime > path.stat().st_mtime]
+    if stale:
+        raise BenchError(f"{path} is older than {', '.join(stale)}, run make flow")
+    return path
+
+
 def gate_level(folder):
     netlist = synthesise(folder)
     # unit delays put every output change a few nanoseconds after its edge
-    models = [CELLS / "verilog/primitives.v", CELLS / "verilog/sky130_fd_sc_hd.v"]
-    return run_bench(folder, [BENCH, netlist, *models], ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+    return run_bench(folder, [BENCH, netlist, *MODELS], GATE_DEFINES)
+
+
+def routed_gate_level(folder, extra=()):
+    # The flow leaves its tap, fill and decap cells out of this netlist. The kit models them
+    # as empty modules without ports, so a netlist that keeps them compiles as well.
+    netlist = built(f"results/{ROUTED}/6_final.v")
+    return run_bench(folder, [BENCH, netlist, *extra, *MODELS], GATE_DEFINES)
 
 
 def main():
     with tempfile.TemporaryDirectory() as scratch:
-        rtl = run_bench(scratch, [BENCH, RTL])
-        gates = gate_level(scratch)
-    for name, (passed, failed, unknowns, _) in (("rtl", rtl), ("gates", gates)):
+        results = {
+            "rtl": run_bench(scratch, [BENCH, RTL]),
+            "gates": gate_level(scratch),
+            "routed": routed_gate_level(scratch),
+        }
+    for name, (passed, failed, unknowns, _) in results.items():
         print(f"{name}: {passed} checks passed, {failed} failed, {unknowns} outputs unknown after reset")
-    print(f"failures = {rtl[1] + gates[1]}")
-    print(f"reset_unknowns = {rtl[2] + gates[2]}")
+    print(f"failures = {sum(result[1] for result in results.values())}")
+    print(f"reset_unknowns = {sum(result[2] for result in results.values())}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"logic: {error}")

@@ -13,3 +13,7 @@ def test_rtl(tmp_path):
 
 def test_gate_level(tmp_path):
     assert_clean(logic.gate_level(tmp_path))
+
+
+def test_routed_gate_level(tmp_path):
+    assert_clean(logic.routed_gate_level(tmp_path))
