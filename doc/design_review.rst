@@ -39,12 +39,12 @@ First review
      - The comparator output latch changed on the rising edge on which the logic reads it.
      - degrades margin
      - Output set-reset latch that changes only when an evaluation resolves.
-     - comparator bench prints the movement of out across the clock edge; flow hold row still to come
+     - comparator bench prints the movement of out across the clock edge; flow bench holds hold slack of the routed logic at the slow and fast corners (flow_hold)
    * - DR6
      - sample released with the drive swap, or pulsed at the cycle 1 rising edge through a gated clock; the comparator evaluated in cycle 0 and stored kickback on X and Z.
      - degrades margin
      - sample from a falling-edge register ANDed with a rising-edge one; compen low through cycle 0.
-     - Icarus logic test (tests/test_logic.py); gate-level run of the routed netlist still to come
+     - logic bench (Icarus) on the RTL, the synthesised netlist and the routed netlist from the flow; tests/test_logic.py
    * - DR7
      - At the DC operating point X equals Z, so an unreset comparator sits at its metastable point and draws tens of microamperes.
      - blocks power
