@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout plots check blocks crossings clean
+.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim layout
@@ -49,11 +49,27 @@ clean:
 
 layout: build/layout/cdac.gds
 
-# the committed plots, redrawn by hand after a layout change
+# the committed plots, redrawn after a change to the layout or the circuits
 PYTHON_EXE ?= python3
 
-plots: layout
+plots: layout datasheet-runs
 	$(PYTHON_EXE) doc/cdac_layout.py
+	$(PYTHON) doc/plots.py
+
+# runs behind the datasheet curves, outside CI
+# each folder is emptied first, so that a failed run cannot leave an older one to be drawn
+PLOT_RUNS := build/plots
+
+datasheet-runs: netlist cosim layout
+	rm -rf $(PLOT_RUNS)/conversion $(PLOT_RUNS)/model $(PLOT_RUNS)/droop $(PLOT_RUNS)/droop_temperature
+	signoff sim $(CONFIG) conversion --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(PLOT_RUNS)/model
+	signoff sim $(CONFIG) droop --corner ff_hot --out $(PLOT_RUNS)/droop
+	signoff sim $(CONFIG) droop --corner ff_hot --at temp=0,27,40,50,60,70 --out $(PLOT_RUNS)/droop_temperature
+
+# curves from the runs already in build/plots
+datasheet-plots:
+	$(PYTHON) doc/plots.py
 
 # magic exits 0 after a failed command, and the kit's via procedures only print when they draw nothing
 build/layout/cdac.gds: layout/cdac.tcl
