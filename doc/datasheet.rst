@@ -1,0 +1,395 @@
+Jackdaw-cdc datasheet
+=====================
+
+Jackdaw-cdc is a 10-bit successive-approximation capacitance-to-digital converter for the pressure channel of an implantable intracranial-pressure monitor, on SKY130. It converts at 100 S/s from a 1.1 kHz clock and draws under 30 nW of analog power from a 1.62 V to 1.98 V supply between 0 C and 70 C. The analog macro, cdc_core, is a transistor-level circuit, and its conversion control, sar_logic, is SystemVerilog for the sky130_fd_sc_hd library.
+
+Operation
+---------
+
+The pressure sensor is bonded on the die and forms a half-bridge with an on-chip 1.6 pF MIM reference capacitor Cr. Their shared electrode is the comparator input X. While the converter samples, X is held at VCM, the sensor's other plate (DRVS) is held at ground and the plate of Cr (DRVR) at VREF. When sampling ends, the drive switch swaps both plates, so the charge left on X is VREF times the sensor's capacitance less Cr. An offset capacitor Coff, driven with the sensor, adds a fixed charge that centres the codes in the range.
+
+A split capacitive DAC of five MSB bits on X and five LSB bits on a node Y, joined by a bridge capacitor, then removes that charge one bit at a time. Each DAC plate is driven from VREF by an inverter, and a DAC bit at 1 pulls its plate to ground. A StrongARM comparator compares X with a second node Z, which is sampled with X and carries CZ (96 units, close to the capacitance of X), so the comparator's kickback moves both inputs alike. The code depends only on capacitance ratios and is ratiometric to VREF.
+
+X, Y and Z are each sampled to VCM through a purging T-switch. While the switch is off, its middle node is held at VCM, so the off device sees almost no drain-source voltage and the held charge changes only by the leakage of one minimum drain junction over the 10 ms conversion.
+
+The code rises with pressure, by about one code per mmHg. The sensor's base capacitance, the gain of the array and the comparator offset vary from part to part, so the host converts codes to pressure with a two-point fit. The straight line through the codes at two known pressures (0 and 520 mmHg in every figure here) is taken as the transfer function.
+
+Block diagram
+-------------
+
+::
+
+                     VREF
+                      |
+    drive ----->[drive_switch]--+-- DRVS (pin drvs) --||-- Cs (sensor) --+
+                                |                                        |
+                                +-- DRVS, DRVR --+                       |
+                                                 |                       |
+    dac[9:0] -->[dac_driver]---- b[9:0] ---->[cap_array]----------- X ---+--- pin x
+                     |                        |   |   |
+                    VREF                      X   Y   Z
+                                              |   |   |
+                                 sample --->[ T-switches ]--- VCM
+
+                                  X ---(+)
+                                          [comparator]---> comp
+                                  Z ---(-)      ^
+                                                |
+                                  clk, compen --+  (strobe while clk is low and compen is high)
+
+    clk, rst_n, comp --->[sar_logic]--+--> sample, drive, compen, dac[9:0] to cdc_core
+                                      +--> code[9:0], valid to the host
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - drive_switch
+     - Transmission gates that drive DRVS and DRVR in antiphase between VREF and ground, both swapped in one short break-before-make step
+   * - cap_array
+     - 219 MIM units of 63.8 fF and two trim units, which make the split DAC, the bridge, Cye on Y, Cr on DRVR, Coff on DRVS and CZ on Z
+   * - tswitch
+     - Purging T-switch of three minimum nfets, one on each of X, Y and Z
+   * - dac_driver
+     - Bottom-plate inverters supplied from VREF
+   * - comparator
+     - StrongARM latch with a set-reset output latch that holds the decision between strobes and is cleared by rst_n
+   * - sar_logic
+     - Conversion control
+
+Pins of cdc_core
+----------------
+
+Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. VREF carries 10.9 pF and VCM 1.8 pF of MIM decoupling inside the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - x
+     - analog
+     - Comparator input X and the sensor's electrode on it. It floats during a conversion and carries no ESD structure.
+   * - drvs
+     - analog output
+     - Drive of the sensor's other plate, at ground while sampling and at VREF from cycle 1 to cycle 10
+   * - clk
+     - input
+     - Conversion clock, 1.1 kHz. The comparator evaluates while clk is low and compen is high.
+   * - rst_n
+     - input
+     - Active low. Clears the comparator's output latch.
+   * - sample
+     - input
+     - High: X, Y and Z are connected to VCM through their T-switches
+   * - drive
+     - input
+     - Low: DRVS at ground and DRVR at VREF. High: DRVS at VREF and DRVR at ground.
+   * - compen
+     - input
+     - Enables the comparator strobe
+   * - dac9 to dac0
+     - input
+     - DAC bits, dac9 the MSB. A bit at 1 pulls its plate to ground.
+   * - comp
+     - output
+     - Comparator decision, high when X was above Z at the last strobe, held until the next strobe
+   * - vref
+     - supply
+     - Reference for the drive switch and the DAC plates, at the supply voltage in every testbench
+   * - vcm
+     - supply
+     - Sampling level of X, Y and Z, half of VREF
+   * - vdda
+     - supply
+     - Comparator and drive switch logic
+   * - vddd
+     - supply
+     - Logic pin buffers
+   * - vss
+     - ground
+     - Common ground
+
+The host reads two outputs of sar_logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Type
+     - Function
+   * - code[9:0]
+     - output
+     - Result of the last conversion, held until the next one ends
+   * - valid
+     - output
+     - High for one clock period after each conversion, from the rising edge that registers the code
+
+Timing
+------
+
+One conversion takes 11 clock periods (10.0 ms at 1.1 kHz), and conversions follow each other without a gap. Cycle 0 samples and cycles 1 to 10 decide one bit each, from bit 9 down to bit 0. During a conversion dac[9:0] holds the bits decided so far and the bit under trial. The comparator evaluates in the low phase of cycles 1 to 10, and each rising edge reads comp, so each DAC step has the high phase (455 us) to settle before it is compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cycle
+     - Rising edge
+     - Falling edge and low phase
+   * - 0
+     - code[9:0] takes the decision of bit 0 and valid is asserted. sample is asserted, drive and compen fall, and dac[9:0] returns to the start vector 0000010000.
+     - sample falls on the falling edge, and X, Y and Z hold their charge. The comparator is not strobed.
+   * - 1
+     - valid falls. drive rises, which swaps DRVS to VREF and DRVR to ground. compen rises, and dac[9:0] becomes 1000000000, the trial of bit 9.
+     - Bit 9 is evaluated.
+   * - k = 2 to 10
+     - comp keeps or clears bit 11 - k, and the trial of bit 10 - k is set.
+     - Bit 10 - k is evaluated.
+
+The start vector leaves the plate of bit 4 low while sampling, so Y stays within about VCM - 15/64 VREF to VCM + 16/64 VREF through every conversion. The drive swap and the bit-9 trial share one edge, so X never moves further than half the full scale from VCM.
+
+sample falls only on a falling edge and never pulses at the rising edge of cycle 1, where the drive swaps. compen changes only on rising edges, so the comparator is never strobed in cycle 0, when an evaluation would store its kickback on X and Z.
+
+rst_n must be asserted once after power-up. While it is low, the logic holds cycle 0 with sample asserted, drive and compen low, the DAC at its start vector, code at 0 and valid low, and the comparator's output latch is cleared. The first conversion starts on the first rising edge after a falling edge with rst_n high. If rst_n is released while clk is low, sampling therefore lasts one period longer.
+
+Operating conditions
+--------------------
+
+Every figure below is given at three corners. VREF follows the supply, and VCM is half of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA, VDDD, VREF
+     - VCM
+     - Temperature
+     - MIM and resistors
+   * - tt
+     - tt
+     - 1.80 V
+     - 0.90 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0.81 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 0.99 V
+     - 70 C
+     - low
+
+The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM through 10 kohm. The clock comes through 1 kohm with 10 ns edges into a kit clock buffer. The sensor model is 1.6 pF at 0 mmHg rising by 2.2 fF/mmHg up to 520 mmHg between x and drvs, with 0.91 pF from x to ground.
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's. Each figure names the run that made it and its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+     - Commit
+   * - CI
+     - ``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml
+     - 955671f
+   * - comparator
+     - ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot``
+     - 955671f
+   * - curves
+     - The ``signoff sim`` commands that ``make datasheet-runs`` holds: conversion at three corners, the model bench at three corners without mismatch samples, and the droop bench at ff_hot and from 0 C to 70 C
+     - 1e0e295
+
+The model has not been through a CI run yet. Its INL and DNL below come from the nominal array at each corner, without the ten mismatch samples that the specification's INL and DNL rows call for, and they are not those rows' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 11 11 11 15 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+     - Run
+   * - Fit error at 0, 130, 260, 390 and 520 mmHg
+     - 1 LSB (tt), 2 LSB
+     - 0 LSB
+     - 0.5 LSB
+     - 0.5 LSB
+     - extracted
+     - CI
+   * - Codes at 0 and 520 mmHg
+     -
+     - 124, 668
+     - 28, 503
+     - 240, 867
+     - extracted
+     - CI
+   * - Gain, from the codes at 0 and 520 mmHg
+     -
+     - 1.046 codes/mmHg
+     - 0.913 codes/mmHg
+     - 1.206 codes/mmHg
+     - extracted
+     - CI
+   * - Model codes against transistor codes at the five pressures
+     - 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - model, extracted
+     - curves
+   * - INL of the nominal array
+     - 1 LSB
+     - 0.12 LSB
+     - 0.17 LSB
+     - 0.19 LSB
+     - model
+     - curves
+   * - DNL of the nominal array
+     - 0.75 LSB
+     - 0.13 LSB
+     - 0.19 LSB
+     - 0.25 LSB
+     - model
+     - curves
+   * - Code noise with quantization, rms
+     - 0.7 LSB
+     - 0.46 LSB
+     - 0.43 LSB
+     - 0.49 LSB
+     - model, estimate
+     - curves
+   * - Comparator input noise, rms (estimate from .noise)
+     -
+     - 179 uV
+     - 156 uV
+     - 210 uV
+     - schematic
+     - curves
+   * - Droop of the worst node over 10 ms, 70 C
+     - 0.5 LSB
+     -
+     -
+     - 0.257 LSB
+     - extracted
+     - CI
+   * - Droop of the worst node over 10 ms, 0 C to 70 C
+     - 0.5 LSB
+     -
+     -
+     - 0.0037 to 0.257 LSB
+     - extracted
+     - CI
+   * - Droop over 100 ms at 10 S/s, 70 C (stretch row)
+     - 0.5 LSB
+     -
+     -
+     - 2.57 LSB, missed
+     - extracted
+     - CI
+   * - Droop with plain switches over 10 ms, 70 C
+     -
+     -
+     -
+     - 0.283 LSB
+     - schematic
+     - CI
+   * - Analog power at 100 S/s (VDDA, VREF and VCM)
+     - 30 nW
+     - 4.70 nW
+     -
+     -
+     - extracted
+     - CI
+   * - Power of the logic pin buffers (VDDD)
+     -
+     - 0.26 nW
+     -
+     -
+     - extracted
+     - CI
+   * - Comparator offset sigma, 20 samples, as drawn (stretch row)
+     - 3 mV
+     - 2.60 mV
+     -
+     -
+     - extracted
+     - CI
+   * - Comparator delay
+     -
+     - 31 ns
+     - 55 ns
+     - 21 ns
+     - extracted
+     - comparator
+   * - X through a conversion
+     -
+     - 0.360 V to 1.034 V
+     - 0.306 V to 0.924 V
+     - 0.491 V to 1.235 V
+     - extracted
+     - CI
+   * - Y through a conversion
+     -
+     - 0.475 V to 1.353 V
+     - 0.424 V to 1.221 V
+     - 0.641 V to 1.489 V
+     - extracted
+     - CI
+
+The fit error is the largest distance of a code from the host's two-point fit. Quantization of the inner codes and of the two fit points alone gives up to 0.5 LSB. Droop is a node's drift over the hold divided by its own step when the LSB toggles, or by the step at X for Z, and Z sets it at every temperature. The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage, of which VREF takes 3.60 nW, VDDA 1.06 nW and VCM 0.04 nW. ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise over the comparator's integration window, and the code noise rests on that estimate. The conversion and droop benches of the curves run gave the same codes, node extremes and droop figures as the CI run.
+
+Main curves
+-----------
+
+.. figure:: codes.png
+
+   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+
+.. figure:: linearity.png
+
+   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+
+.. figure:: droop_time.png
+
+   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted) and a copy of the array with plain switches (schematic). Each colour holds two lines, for Y at the low and the high end of its swing, which coincide. The schematic copy of the T-switch array droops as much as the plain copy (0.283 LSB on Z over 10 ms), so the gap between the two sets of lines comes from the extraction and not from the switch. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+
+.. figure:: droop_temperature.png
+
+   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (Z) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+
+.. figure:: cdac_layout.png
+
+   The drawn DAC array with its T-switches, with units coloured by group, the dummy ring, the metal1 shield and the metal4 top-plate routes (drawn layout). Drawn by doc/cdac_layout.py, which ``make plots`` runs, from the layout of commit 800c115. The layout script has changed since only in a comment.
+
+Limits of use
+-------------
+
+X carries no ESD structure, because the sensor is bonded on the die and X never reaches a pad. A pad's diodes on X would leak about 20 pA at 70 C and move the code by tens of LSB in one conversion.
+
+The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 2.57 LSB.
+
+VREF and VCM come from outside the macro and are not generated on the die. The code is ratiometric to VREF. VCM is half of VREF in every testbench, and other levels have not been simulated.
+
+No block contains a feedback amplifier or a self-biased circuit, so no stability or start-up figure applies.
+
+The comparator offset and the sensor's base capacitance are not trimmed on the die. The host's two-point fit removes both, together with the gain of the array.
+
+The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon, and leave 28 codes of margin at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg.
