@@ -61,11 +61,10 @@ plots: layout datasheet-runs
 PLOT_RUNS := build/plots
 
 datasheet-runs: netlist cosim layout
-	rm -rf $(PLOT_RUNS)/conversion $(PLOT_RUNS)/model $(PLOT_RUNS)/droop $(PLOT_RUNS)/droop_temperature
+	rm -rf $(PLOT_RUNS)/conversion $(PLOT_RUNS)/model $(PLOT_RUNS)/droop
 	signoff sim $(CONFIG) conversion --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(PLOT_RUNS)/model
 	signoff sim $(CONFIG) droop --corner ff_hot --out $(PLOT_RUNS)/droop
-	signoff sim $(CONFIG) droop --corner ff_hot --at temp=0,27,40,50,60,70 --out $(PLOT_RUNS)/droop_temperature
 
 # curves from the runs already in build/plots
 datasheet-plots:

@@ -91,7 +91,8 @@ end
 
 * traces for the datasheet's droop plot, in the run folder
 set wr_singlescale
-wrdata droop_traces.txt v(t_lo_x) v(t_lo_z) v(t_hi_x) v(t_hi_z) v(plain_lo_x) v(plain_lo_z) v(plain_hi_x) v(plain_hi_z)
+wrdata droop_traces.txt v(t_lo_x) v(t_lo_z) v(t_hi_x) v(t_hi_z) v(s_lo_x) v(s_lo_z) v(s_hi_x) v(s_hi_z)
++ v(plain_lo_x) v(plain_lo_z) v(plain_hi_x) v(plain_hi_z)
 
 * step of x and y of the drawn array when the bit 0 plate rises
 let before = mean(time lt 100.99m) * length(time)

@@ -24,7 +24,7 @@ DPI = 100
 HOLD_START = 919.99e-6
 HOLD_END = 100.92e-3
 CONVERSION = 10e-3
-TRACES = ("t_lo_x", "t_lo_z", "t_hi_x", "t_hi_z", "plain_lo_x", "plain_lo_z", "plain_hi_x", "plain_hi_z")
+TRACES = tuple(f"{copy}_{case}_{node}" for copy in ("t", "s", "plain") for case in ("lo", "hi") for node in ("x", "z"))
 DROOP_LIMIT_LSB = 0.5
 
 
@@ -103,7 +103,7 @@ def droop_traces():
 
 
 def droop_over_temperature():
-    folder = RUNS / "droop_temperature/spec/droop"
+    folder = RUNS / "droop/spec/droop"
     found = {}
     for point in sorted(folder.glob("ff_hot_temp_*")):
         try:
@@ -192,12 +192,12 @@ def plot_linearity(ramps):
 
 def plot_droop_time(hold, drifts):
     created, (axes,) = figure()
-    styles = {"t": "-", "plain": "--"}
+    styles = {"t": "-", "s": "-.", "plain": "--"}
     colours = {"x": "#1f5fbf", "z": "#c8382c"}
     for name, drift in drifts.items():
         copy, _, node = name.split("_")
         axes.plot(hold, drift, linestyle=styles[copy], color=colours[node], linewidth=1.0)
-    for copy, label in (("t", "T-switch, extracted"), ("plain", "plain, schematic")):
+    for copy, label in (("t", "T-switch, extracted"), ("s", "T-switch, schematic"), ("plain", "plain, schematic")):
         for node in ("x", "z"):
             axes.plot([], [], linestyle=styles[copy], color=colours[node], label=f"{node.upper()}, {label}")
     axes.axvline(CONVERSION * 1e3, color="black", linewidth=0.6, linestyle=":")

@@ -84,6 +84,7 @@ def main():
     predicted = [converter.convert(pressure) for pressure in codes.PRESSURES_MMHG]
     for pressure, code in zip(codes.PRESSURES_MMHG, predicted):
         print(f"model_code_{pressure}mmhg = {code}")
+        print(f"model_residue_{pressure}mmhg_lsb = {converter.residue_lsb(pressure):.3f}")
     print(f"model_agreement_lsb = {agreement(predicted, results)}")
 
 

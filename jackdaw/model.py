@@ -138,6 +138,14 @@ class Converter:
                 code = trial
         return code
 
+    def residue_lsb(self, pressure):
+        """Where the input lies within its code, 0 to 1 LSB for an exact array: X - Z less the offset at
+        the final code's plates, leakage left out."""
+        code = self.convert(pressure)
+        step_x, _ = self.steps(pressure, code)
+        difference = self.comparator.pedestal + step_x * (1 - self.array.c_xz / self.array.c_z) - self.comparator.offset
+        return difference / (self.array.lsb_charge(self.vref) / self.capacitance_x(pressure))
+
     def droop_lsb(self, pressure, periods=BITS):
         """Code error that leakage alone causes by the last decision, with every node at VCM, for X - Z against one LSB at X."""
         c_x = self.capacitance_x(pressure)

@@ -136,3 +136,9 @@ def test_noise_spectrum_is_read():
 def test_cut_noise_spectrum_fails():
     with pytest.raises(ngspice.SimulationError):
         model.noise_from(CASES / "model_noise_truncated.txt", 8.5e-9)
+
+
+def test_residue_lies_within_the_code_for_an_exact_array():
+    converter = ideal()
+    for pressure in (0, 130, 260, 390, 520):
+        assert -1e-9 <= converter.residue_lsb(pressure) <= 1 + 1e-9
