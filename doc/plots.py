@@ -1,6 +1,7 @@
 """Datasheet curves, drawn from the runs that make datasheet-runs leaves in build/plots.
 
 Run with python3 after make datasheet-runs: python3 doc/plots.py
+or on the folder of a whole signoff run: python3 doc/plots.py build/signoff/jackdaw
 """
 
 import csv
@@ -32,26 +33,38 @@ class MissingRun(RuntimeError):
     pass
 
 
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+# a signoff run keeps every bench under one spec folder, and make datasheet-runs one folder a bench
+SIGNOFF_RUN = None
+
+
+def bench_folder(bench):
+    return SIGNOFF_RUN / "spec" / bench if SIGNOFF_RUN else RUNS / bench / "spec" / bench
+
+
 def run_folder(bench, point):
-    folder = RUNS / bench / "spec" / bench / point
+    folder = bench_folder(bench) / point
     if not folder.is_dir():
-        raise MissingRun(f"{folder.relative_to(ROOT)} is missing: run make datasheet-runs")
+        raise MissingRun(f"{shown(folder)} is missing: run make datasheet-runs")
     return folder
 
 
 def read(path):
     if not path.is_file():
-        raise MissingRun(f"{path.relative_to(ROOT)} is missing")
+        raise MissingRun(f"{shown(path)} is missing")
     return path.read_text(errors="replace")
 
 
 def logged(path, names):
     text = read(path)
     try:
-        ngspice.check(text, str(path.relative_to(ROOT)))
+        ngspice.check(text, str(shown(path)))
         return ngspice.values(text, names)
     except ngspice.SimulationError as error:
-        raise MissingRun(f"{path.relative_to(ROOT)}: {error}") from None
+        raise MissingRun(f"{shown(path)}: {error}") from None
 
 
 # run records
@@ -69,18 +82,18 @@ def ramp(corner):
     path = run_folder("model", corner) / "model/ramp.csv"
     rows = list(csv.reader(read(path).splitlines()))
     if not rows or rows[0] != ["pressure_mmhg", "code", "noisy_code"]:
-        raise MissingRun(f"{path.relative_to(ROOT)}: header is not pressure_mmhg,code,noisy_code")
+        raise MissingRun(f"{shown(path)}: header is not pressure_mmhg,code,noisy_code")
     pressures, clean = [], []
     for number, row in enumerate(rows[1:], 2):
         if len(row) != 3:
-            raise MissingRun(f"{path.relative_to(ROOT)}:{number}: {len(row)} fields where 3 were written")
+            raise MissingRun(f"{shown(path)}:{number}: {len(row)} fields where 3 were written")
         try:
             pressures.append(float(row[0]))
             clean.append(int(row[1]))
         except ValueError:
-            raise MissingRun(f"{path.relative_to(ROOT)}:{number}: not a number") from None
+            raise MissingRun(f"{shown(path)}:{number}: not a number") from None
     if len(pressures) < 2:
-        raise MissingRun(f"{path.relative_to(ROOT)}: fewer than two points")
+        raise MissingRun(f"{shown(path)}: fewer than two points")
     return pressures, clean
 
 
@@ -88,31 +101,31 @@ def droop_traces():
     folder = run_folder("droop", "ff_hot")
     lsb = logged(folder / "run.log", ["lsb_x"])["lsb_x"]
     if lsb <= 0:
-        raise MissingRun(f"lsb_x = {lsb:.3g} V in {folder.relative_to(ROOT)}/run.log: the LSB step must be positive")
+        raise MissingRun(f"lsb_x = {lsb:.3g} V in {shown(folder)}/run.log: the LSB step must be positive")
     path = folder / "droop_traces.txt"
     if not path.is_file():
-        raise MissingRun(f"{path.relative_to(ROOT)} is missing")
+        raise MissingRun(f"{shown(path)} is missing")
     time, *columns = ngspice.table(path, len(TRACES))
     start = next((index for index, moment in enumerate(time) if moment >= HOLD_START), None)
     end = next((index for index, moment in enumerate(time) if moment > HOLD_END), None)
     if start is None or end is None:
-        raise MissingRun(f"{path.relative_to(ROOT)} does not cover the whole hold")
+        raise MissingRun(f"{shown(path)} does not cover the whole hold")
     hold = [(moment - time[start]) * 1e3 for moment in time[start:end]]
     drifts = {name: [(value - column[start]) / lsb for value in column[start:end]] for name, column in zip(TRACES, columns)}
     return hold, drifts
 
 
 def droop_over_temperature():
-    folder = RUNS / "droop/spec/droop"
+    folder = bench_folder("droop")
     found = {}
     for point in sorted(folder.glob("ff_hot_temp_*")):
         try:
             temperature = float(point.name.removeprefix("ff_hot_temp_"))
         except ValueError:
-            raise MissingRun(f"{point.relative_to(ROOT)} names no temperature") from None
+            raise MissingRun(f"{shown(point)} names no temperature") from None
         found[temperature] = logged(point / "post.log", ["droop_lsb", "droop_difference_lsb"])
     if missing := [temperature for temperature in TEMPERATURES if temperature not in found]:
-        raise MissingRun(f"{folder.relative_to(ROOT)} has no run at {', '.join(map(str, missing))} C: "
+        raise MissingRun(f"{shown(folder)} has no run at {', '.join(map(str, missing))} C: "
                          f"run make datasheet-runs")
     droop = [found[temperature]["droop_lsb"] for temperature in TEMPERATURES]
     difference = [found[temperature]["droop_difference_lsb"] for temperature in TEMPERATURES]
@@ -224,6 +237,12 @@ def plot_droop_temperature(droop, difference):
 
 
 def main():
+    global SIGNOFF_RUN
+    if len(sys.argv) > 2:
+        raise MissingRun("give at most one signoff run folder")
+    if len(sys.argv) == 2:
+        SIGNOFF_RUN = Path(sys.argv[1]).resolve()
+
     # read every run first, so that a missing one stops the script before any picture is replaced
     runs = {corner: (*conversion_codes(corner), ramp(corner)) for corner in CORNERS}
     hold, drifts = droop_traces()
