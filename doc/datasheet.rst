@@ -196,29 +196,13 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Each figure names the run that made it and its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner.
+Limits are the specification's. Every figure comes from the CI run of commit 626b499 (``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. The comparator delay comes from ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot`` at commit 955671f, whose circuits are those of 626b499.
+
+Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
-
-   * - Run
-     - What was run
-     - Commit
-   * - CI
-     - ``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml
-     - 955671f
-   * - comparator
-     - ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot``
-     - 955671f
-   * - curves
-     - The ``signoff sim`` commands that ``make datasheet-runs`` holds: conversion at three corners, the model bench at three corners without mismatch samples, and the droop bench at ff_hot and from 0 C to 70 C
-     - 1e0e295
-
-The model has not been through a CI run yet. Its INL and DNL below come from the nominal array at each corner, without the ten mismatch samples that the specification's INL and DNL rows call for, and they are not those rows' figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 11 11 11 15 12
+   :widths: 30 10 11 11 11 15
 
    * - Parameter
      - Limit
@@ -226,154 +210,169 @@ The model has not been through a CI run yet. Its INL and DNL below come from the
      - ss_cold
      - ff_hot
      - View
-     - Run
    * - Fit error at 0, 130, 260, 390 and 520 mmHg
      - 1 LSB (tt), 2 LSB
      - 0 LSB
      - 0.5 LSB
      - 0.5 LSB
      - extracted
-     - CI
-   * - Codes at 0 and 520 mmHg
+   * - Codes at 0, 130, 260, 390 and 520 mmHg
      -
-     - 124, 668
-     - 28, 503
-     - 240, 867
+     - 124, 260, 396, 532, 668
+     - 28, 147, 265, 384, 503
+     - 240, 397, 553, 710, 867
      - extracted
-     - CI
    * - Gain, from the codes at 0 and 520 mmHg
      -
      - 1.046 codes/mmHg
      - 0.913 codes/mmHg
      - 1.206 codes/mmHg
      - extracted
-     - CI
    * - Model codes against transistor codes at the five pressures
      - 1 LSB
      - 0 LSB
      - 1 LSB
      - 1 LSB
      - model, extracted
-     - curves
-   * - INL of the nominal array
+   * - INL, worst of 10 mismatch samples
      - 1 LSB
-     - 0.12 LSB
-     - 0.17 LSB
-     - 0.19 LSB
+     - 0.24 LSB
+     - 0.38 LSB
+     - 0.29 LSB
      - model
-     - curves
-   * - DNL of the nominal array
+   * - DNL, worst of 10 mismatch samples
      - 0.75 LSB
-     - 0.13 LSB
-     - 0.19 LSB
      - 0.25 LSB
+     - 0.38 LSB
+     - 0.37 LSB
      - model
-     - curves
    * - Code noise with quantization, rms
      - 0.7 LSB
      - 0.46 LSB
      - 0.43 LSB
      - 0.49 LSB
      - model, estimate
-     - curves
    * - Comparator input noise, rms (estimate from .noise)
      -
-     - 179 uV
-     - 156 uV
-     - 210 uV
+     - 179 uV (0.32 LSB)
+     - 156 uV (0.30 LSB)
+     - 210 uV (0.37 LSB)
      - schematic
-     - curves
    * - Droop of the worst node over 10 ms, 70 C
      - 0.5 LSB
      -
      -
      - 0.257 LSB
      - extracted
-     - CI
    * - Droop of the worst node over 10 ms, 0 C to 70 C
      - 0.5 LSB
      -
      -
      - 0.0037 to 0.257 LSB
      - extracted
-     - CI
    * - Droop over 100 ms at 10 S/s, 70 C (stretch row)
      - 0.5 LSB
      -
      -
      - 2.57 LSB, missed
      - extracted
-     - CI
    * - Droop with plain switches over 10 ms, 70 C
      -
      -
      -
      - 0.283 LSB
      - schematic
-     - CI
    * - Analog power at 100 S/s (VDDA, VREF and VCM)
      - 30 nW
      - 4.70 nW
      -
      -
      - extracted
-     - CI
    * - Power of the logic pin buffers (VDDD)
      -
      - 0.26 nW
      -
      -
      - extracted
-     - CI
+   * - Power of the SAR logic at 1.1 kHz, typical library
+     -
+     - 3.77 nW
+     -
+     -
+     - routed
+   * - Whole macro at 100 S/s
+     -
+     - 8.73 nW, 87.3 pJ a conversion
+     -
+     -
+     - extracted, routed
+   * - Energy per conversion step
+     -
+     - 135 fJ
+     -
+     -
+     - extracted, routed, model
    * - Comparator offset sigma, 20 samples, as drawn (stretch row)
      - 3 mV
      - 2.60 mV
      -
      -
      - extracted
-     - CI
    * - Comparator delay
      -
      - 31 ns
      - 55 ns
      - 21 ns
      - extracted
-     - comparator
    * - X through a conversion
      -
      - 0.360 V to 1.034 V
      - 0.306 V to 0.924 V
      - 0.491 V to 1.235 V
      - extracted
-     - CI
    * - Y through a conversion
      -
      - 0.475 V to 1.353 V
      - 0.424 V to 1.221 V
      - 0.641 V to 1.489 V
      - extracted
-     - CI
+   * - Routing violations of the SAR logic
+     - 0
+     - 0
+     -
+     -
+     - routed
+   * - Worst setup and hold slack, slow and fast library corners, 5 % derate
+     - 0 ns
+     - 998.9 ns, 0.239 ns
+     -
+     -
+     - routed
 
-The fit error is the largest distance of a code from the host's two-point fit. Quantization of the inner codes and of the two fit points alone gives up to 0.5 LSB. Droop is a node's drift over the hold divided by its own step when the LSB toggles, or by the step at X for Z, and Z sets it at every temperature. The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage, of which VREF takes 3.60 nW, VDDA 1.06 nW and VCM 0.04 nW. ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise over the comparator's integration window, and the code noise rests on that estimate. The conversion and droop benches of the curves run gave the same codes, node extremes and droop figures as the CI run.
+The fit error is the largest distance of a code from the host's two-point fit. Quantization of the inner codes and of the two fit points alone gives up to 0.5 LSB. Where the model and the transistors differ by one code (ss_cold at 260 and 390 mmHg, ff_hot at 520 mmHg), the model places the input 0.30, 0.02 and 0.18 LSB beyond the transition between the two codes. INL and DNL are taken by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. Code noise is the rms distance of each code from the input placed within its noiseless code, with the sampled kT/C noise of X and Z and the comparator noise drawn at each conversion.
+
+Droop is a node's drift over the hold divided by its own step when the LSB toggles, or by the step at X for Z, and Z sets it at every temperature. The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage, of which VREF takes 3.60 nW, VDDA 1.06 nW and VCM 0.04 nW. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V) with the switching activity of ten conversions from a gate-level run. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is that power over 100 S/s times 2 to the power of the effective number of bits, 9.33, which the model's code noise at tt gives when quantization alone would give 10.
+
+ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise. It is the input pair's noise with the drains held inside the integration window, weighted by the integrator over the window from the strobe until the drains have fallen 0.3 V (8.5 ns at tt), and the code noise rests on it.
 
 Main curves
 -----------
 
 .. figure:: codes.png
 
-   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 626b499 (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: linearity.png
 
-   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. The table gives the worst of the 10 mismatch samples instead. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py from the CI run of commit 626b499 (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_time.png
 
-   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted) and a copy of the array with plain switches (schematic). Each colour holds two lines, for Y at the low and the high end of its swing, which coincide. The schematic copy of the T-switch array droops as much as the plain copy (0.283 LSB on Z over 10 ms), so the gap between the two sets of lines comes from the extraction and not from the switch. Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted), its schematic copy and a schematic copy with plain switches. Each colour and line style holds two lines, for Y at the low and the high end of its swing, which coincide. The schematic T-switch copy and the plain copy coincide too (0.283 LSB on Z over 10 ms), because every node is sampled at VCM, so the gap to the extracted array comes from the extraction and not from the switch. Drawn by doc/plots.py from the CI run of commit 626b499 (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_temperature.png
 
-   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (Z) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py (``make datasheet-plots``, part of ``make plots``) from the curves run at commit 1e0e295.
+   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (Z) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py from the CI run of commit 626b499 (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: cdac_layout.png
 
