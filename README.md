@@ -30,6 +30,7 @@ The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared elect
 | comparator | xschem/comparator.sch | StrongARM latch with a set-reset output latch cleared by rst_n |
 | cdc_core | spice/cdc_core.spice | the analog macro, with kit buffers on every logic pin and MIM decoupling on VREF (10.9 pF) and VCM (1.8 pF) |
 | sar_logic | rtl/sar_logic.sv | conversion control; sample released by a falling-edge register |
+| flow | flow/ | sar_logic through the kit's stock OpenROAD flow (sky130hd), timed at the slow and fast library corners |
 
 The start vector is dac[9:0] = 0000010000, which leaves the plate of LSB-side bit 4 low while sampling (plates b[9:0] = 1111101111). Y then stays between VCM - 15/64 VREF and VCM + 16/64 VREF.
 
@@ -43,14 +44,24 @@ The drawn block has its own sign-off configuration, `signoff/cdac.toml`, which h
 
 Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low, with 28 codes left at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
 
+## Model
+
+`jackdaw/model.py` is the converter's behavioural model. It writes the charge balance of the half-bridge against the split array: a trial moves X by the sum over all plates of each plate's weight times its voltage step, over all the capacitance of X. Each weight is the charge that a plate pushes into X with X held, through the bridge for the plates on Y. The comparator keeps a bit when X - Z, less its offset, is positive. Leakage onto X, Y and Z is added along the conversion at each node's level, and the sampled kT/C noise of X and Z and the comparator noise are drawn as Gaussians with fixed seeds.
+
+The model bench (`model`) takes every parameter from block runs at the corner and mismatch sample that signoff gives it. An AC run of the extracted array, with the sensor at 0 mmHg and the comparator on X and Z, gives each plate's weight, the capacitances of X and Z, the coupling from X to Z and the gains onto Y. A DC sweep gives each node's leakage against its voltage at the corner and from 0 C to 70 C. The comparator's offset, the step left on X - Z when the sample is released and its integration window come from a trip search on the whole macro (the fixture of the offset bench). The comparator noise is an estimate from .noise of the input pair with its drains held inside the integration window, weighted by the integrator over that window. The bench then converts a slow ramp from 0 to 520 mmHg with 16 points a code and prints INL and DNL by code density and the code noise. The conversion bench runs the same block runs and prints the model's codes at the five pressures beside the transistor codes.
+
 ## Results
 
-Each figure below comes from the CI run (`.ci/run` from a fresh clone, `signoff run` on both configurations) of commit 955671f, whose circuits, benches and layout are those of the commit that holds this README, unless another run is named beside it. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. No figure comes from the model yet.
+Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 626b499, unless another run is named beside it. Both configurations ended SIGNOFF PASS. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet, `doc/datasheet.rst`, gives them as a reference manual with the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
 | codes_typical (fit error) | 1 LSB | 0 LSB | | | conversion, extracted |
 | codes_corners (fit error) | 2 LSB | 0 LSB | 0.5 LSB | 0.5 LSB | conversion, extracted |
+| model_agreement | 1 LSB | 0 LSB | 1 LSB | 1 LSB | conversion, model and extracted |
+| inl, worst of 10 samples | 1 LSB | 0.24 LSB | 0.38 LSB | 0.29 LSB | model |
+| dnl, worst of 10 samples | 0.75 LSB | 0.25 LSB | 0.38 LSB | 0.37 LSB | model |
+| code_noise | 0.7 LSB | 0.46 LSB | 0.43 LSB | 0.49 LSB | model, comparator noise an estimate from .noise |
 | droop, 10 ms, 70 C | 0.5 LSB | | | 0.257 LSB | droop, extracted |
 | droop_temperature, 10 ms, 0 C to 70 C | 0.5 LSB | | | 0.0037 to 0.257 LSB | droop, extracted |
 | droop of the drawn block alone | 0.5 LSB | | | 0.258 LSB | droop in signoff/cdac.toml, extracted |
@@ -58,34 +69,43 @@ Each figure below comes from the CI run (`.ci/run` from a fresh clone, `signoff 
 | droop_plain, plain switches | printed | | | 0.283 LSB | droop, schematic copy |
 | analog power | 30 nW | 4.70 nW | | | power, extracted |
 | offset_sigma (stretch), 20 samples | 3 mV | 2.60 mV | | | offset, extracted |
-| logic bench failures | 0 | 0 | | | logic, RTL and synthesised netlist |
-| outputs unknown after reset | 0 | 0 | | | logic, RTL and synthesised netlist |
+| logic bench failures | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
+| outputs unknown after reset | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
+| flow_route | 0 | 0 violations | | | flow, routed |
+| flow_setup, slow and fast library, 5 % derate | 0 ns | 998.9 ns | | | flow, routed |
+| flow_hold, slow and fast library, 5 % derate | 0 ns | 0.239 ns | | | flow, routed |
 | DRC errors, LVS of cdac | 0, match | 0, match | | | signoff/cdac.toml |
-| INL, DNL, code noise, model agreement | | open | | | model not built |
-| routing, setup and hold of the logic | | open | | | flow not built |
 
-Raw codes at 0, 130, 260, 390 and 520 mmHg are 124, 260, 396, 532 and 668 at tt, 28, 147, 265, 384 and 503 at ss_cold, and 240, 397, 553, 710 and 867 at ff_hot (conversion, extracted). Through the whole conversion and the swap back at its end, X stays between 0.360 V and 1.034 V at tt, 0.306 V and 0.924 V at ss_cold, and 0.491 V and 1.235 V at ff_hot, and Y between 0.475 V and 1.353 V at tt, 0.424 V and 1.221 V at ss_cold, and 0.641 V and 1.489 V at ff_hot. The analog power at tt is 1.06 nW from VDDA, 3.60 nW from VREF and 0.04 nW from VCM, each the delivered charge times its source's voltage. The logic interface buffers draw 0.26 nW from VDDD, which is reported apart (power, extracted).
+All three planted faults were caught: the one-unit bridge misses codes_typical, the Cye unit wired to the bit-4 plate misses dnl at every corner and sample, and sample released on the rising edge fails the logic bench on every netlist. The layout fault of signoff/cdac.toml (a shorted matching dummy on each node switch) misses droop.
 
-Z sets the droop. Each node carries one 0.42/0.15 um drain, which leaks 72 fA at ff_hot and 70 C on X, Y and Z alike (droop, schematic copy), and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.257 LSB at 70 C to 0.098 LSB at 60 C, 0.037 LSB at 50 C, 0.015 LSB at 40 C and 0.0037 LSB at 0 C. The difference X - Z, which is what the comparator sees, drifts 0.050 LSB over 10 ms because both nodes leak the same way. The schematic copy of the array droops 0.283 LSB, and the plain copy with M1 alone droops the same, because every node is sampled at VCM and the purge of the middle node changes only the channel current, which is below 0.01 fA in both. Over 100 ms the droop is 2.57 LSB, so the stretch row at 10 S/s is missed.
+Raw codes at 0, 130, 260, 390 and 520 mmHg are 124, 260, 396, 532 and 668 at tt, 28, 147, 265, 384 and 503 at ss_cold, and 240, 397, 553, 710 and 867 at ff_hot (conversion, extracted). The model gives the same codes except 266 and 385 at ss_cold and 866 at ff_hot. There the model places the input 0.30, 0.02 and 0.18 LSB beyond the transition between the two codes. Through the whole conversion and the swap back at its end, X stays between 0.360 V and 1.034 V at tt, 0.306 V and 0.924 V at ss_cold, and 0.491 V and 1.235 V at ff_hot, and Y between 0.475 V and 1.353 V at tt, 0.424 V and 1.221 V at ss_cold, and 0.641 V and 1.489 V at ff_hot.
 
-On the extracted array the LSB side weighs 0.9997 of one MSB unit at tt, 1.0038 at ss_cold and 0.9949 at ff_hot, because about 130 fF of wiring on Y does not follow the MIM corners. The coupling from X to Y beyond the bridge is -0.12 fF (weights, `signoff sim signoff/cdac.toml weights --corner tt,ss_cold,ff_hot`, extracted).
+The analog power at tt is 1.06 nW from VDDA, 3.60 nW from VREF and 0.04 nW from VCM, each the delivered charge times its source's voltage. The logic interface buffers draw 0.26 nW from VDDD, which is reported apart (power, extracted). The routed SAR logic draws 3.77 nW at 1.1 kHz in OpenSTA's report at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run (flow, routed). The whole macro therefore takes 8.73 nW at tt, 87.3 pJ a conversion, and 135 fJ a conversion step, taking 9.33 effective bits from the model's code noise at tt.
 
-On the converter's loads the comparator decides +-2 LSB of X (+-1.10 mV at 0 mmHg and +-0.94 mV at 520 mmHg at tt) correctly at every corner. The X-Z kick left 10 ns after the strobe is -262 uV and 79 uV at tt, -265 uV and 10 uV at ss_cold, and -203 uV and 229 uV at ff_hot, at 0 and 520 mmHg. It comes from the input pair and the unequal loads of X and Z, and it returns in precharge. The delay is 31 ns at tt, 55 ns at ss_cold and 21 ns at ff_hot (comparator, `signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot` at commit 955671f, extracted). The offset sigma is 2.60 mV over the 20 fixed-seed samples (offset, extracted) and 2.56 mV with the array's schematic (`signoff sim signoff/jackdaw.toml offset --corner tt --schematic`). An earlier run, made before the drive switch and the DAC driver were changed and redrawn, gave 1.51 mV. A run of the present netlist with the comparator's earlier drawing gave 2.72 mV, so its redraw is not the cause. Each sample's draws follow the order of every device in the netlist, but 20 samples estimate a sigma to about 16 %, so the change is larger than a new draw alone would explain, and its cause was not traced.
+The comparator noise estimate is 179 uV rms at tt, 156 uV at ss_cold and 210 uV at ff_hot, 0.30 to 0.37 LSB at X, against the 0.5 LSB share of code noise that sized the comparator's input pair (model bench, schematic comparator). Its integration window, from the strobe until the drains have fallen 0.3 V, is 8.5 ns at tt.
 
-The open items, with their reasons, are listed in `signoff/pending`, which `make check` prints.
+Z sets the droop. Each node carries one 0.42/0.15 um drain, which leaks 72 fA at ff_hot and 70 C on X, Y and Z alike, and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.257 LSB at 70 C to 0.098 LSB at 60 C, 0.037 LSB at 50 C, 0.015 LSB at 40 C and 0.0037 LSB at 0 C. The difference X - Z, which is what the comparator sees, drifts 0.050 LSB over 10 ms because both nodes leak the same way, and the model gives 0.046 LSB for it from the leakage of its DC sweep. The schematic copy of the array droops 0.283 LSB, and the plain copy with M1 alone droops the same, because every node is sampled at VCM and the purge of the middle node changes only the channel current, which is below 0.01 fA in both. Over 100 ms the droop is 2.57 LSB, so the stretch row at 10 S/s is missed.
+
+On the extracted array the LSB side weighs 0.9997 of one MSB unit at tt, 1.0038 at ss_cold and 0.9949 at ff_hot, because about 130 fF of wiring on Y does not follow the MIM corners. The coupling from X to Y beyond the bridge is -0.12 fF (weights, `signoff sim signoff/cdac.toml weights --corner tt,ss_cold,ff_hot` at commit 955671f, whose array is that of 626b499, extracted).
+
+On the converter's loads the comparator decides +-2 LSB of X (+-1.10 mV at 0 mmHg and +-0.94 mV at 520 mmHg at tt) correctly at every corner. The X-Z kick left 10 ns after the strobe is -262 uV and 79 uV at tt, -265 uV and 10 uV at ss_cold, and -203 uV and 229 uV at ff_hot, at 0 and 520 mmHg. It comes from the input pair and the unequal loads of X and Z, and it returns in precharge. The delay is 31 ns at tt, 55 ns at ss_cold and 21 ns at ff_hot (comparator, `signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot` at commit 955671f, whose circuits are those of 626b499, extracted). The offset sigma is 2.60 mV over the 20 fixed-seed samples (offset, extracted) and 2.56 mV with the array's schematic (`signoff sim signoff/jackdaw.toml offset --corner tt --schematic` at commit 955671f). An earlier run, made before the drive switch and the DAC driver were changed and redrawn, gave 1.51 mV. A run of the present netlist with the comparator's earlier drawing gave 2.72 mV, so its redraw is not the cause. Each sample's draws follow the order of every device in the netlist, but 20 samples estimate a sigma to about 16 %, so the change is larger than a new draw alone would explain, and its cause was not traced.
+
+The SAR logic routes to 154 cells (33 registers) on 5317 um2. Setup slack is set by the 1 us bound that the SDC puts on rst_n, and hold slack by the path of a code register back to its own input at the fast corner (0.880 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
+
+signoff/pending is empty.
 
 ## Using it
 
-`make` netlists the schematics, draws the layout, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes and the two code rows. Until the model exists, the row model_agreement is printed as not measured, and `make` exits with an error for that reason alone.
+`make` netlists the schematics, draws the layout, builds the co-simulation library and runs the five-pressure conversion at tt, printing the codes, the fit error, the model's codes and the rows codes_typical, codes_corners and model_agreement. It exits 0 when they are met.
 
-`make check` runs the tests, then `signoff run` on every configuration in `signoff/` (signoff/cdac.toml for the drawn array, signoff/jackdaw.toml for the converter), and prints `signoff/pending`. `make plots` redraws the layout plot.
+`make check` routes the SAR logic (`make flow`), runs the tests, then `signoff run` on every configuration in `signoff/` (signoff/cdac.toml for the drawn array, signoff/jackdaw.toml for the converter), and prints `signoff/pending`. `make plots` makes the runs behind the datasheet's curves (`make datasheet-runs`), redraws them and the layout plot. `python3 doc/plots.py build/signoff/jackdaw` draws the curves from a whole `signoff run` instead, which is how the committed ones were drawn.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this design flow, which judges every bench against the specification's limits. Only a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Magic, Netgen, KLayout (and its Python module, through `PYTHON_EXE`, for the layout plot), Icarus Verilog, Yosys with read_slang, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest.
+Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Magic, Netgen, KLayout (and its Python module, through `PYTHON_EXE`, for the layout plot), Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and OpenSTA, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest. The datasheet's curves also need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
-`make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI, and it ends with an error while the conversion bench prints no model_agreement figure.
+`make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 955671f took 371 s on 8 cores.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 626b499 took 830 s on 8 cores.
