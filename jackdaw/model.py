@@ -86,6 +86,7 @@ class Converter:
     temperature: float = 27.0
     period: float = PERIOD
     log: list = field(default_factory=list)
+    leakage_by_temperature: dict = field(default_factory=dict)
 
     def capacitance_x(self, pressure):
         return self.array.c_x + SENSOR_SLOPE * pressure
