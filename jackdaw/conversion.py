@@ -3,6 +3,7 @@
 import os
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import codes, model, ngspice
@@ -59,15 +60,21 @@ def main():
     if not library.exists():
         sys.exit(f"{library} is missing: run make cosim")
 
+    # five single-threaded ngspice runs and the model's block runs side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=len(codes.PRESSURES_MMHG) + 1) as pool:
+        runs = [pool.submit(convert, pressure, folder / f"p{pressure}", header, netlist, supply, library)
+                for pressure in codes.PRESSURES_MMHG]
+        modelled = pool.submit(model.from_environment, folder / "model")
+        converted = [run.result() for run in runs]
+        converter = modelled.result()
+
     results, lowest, highest = [], {"x": [], "y": []}, {"x": [], "y": []}
-    for pressure in codes.PRESSURES_MMHG:
-        code, found = convert(pressure, folder / f"p{pressure}", header, netlist, supply, library)
+    for pressure, (code, found) in zip(codes.PRESSURES_MMHG, converted):
         results.append(code)
         for node in lowest:
             lowest[node].append(found[f"{node}_min"])
             highest[node].append(found[f"{node}_max"])
         print(f"code_{pressure}mmhg = {code}")
-        sys.stdout.flush()
 
     errors = codes.fit_errors(codes.PRESSURES_MMHG, results)
     for pressure, error in zip(codes.PRESSURES_MMHG, errors):
@@ -78,7 +85,6 @@ def main():
     print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
 
     # the model at the same corner, from its own block runs in this folder
-    converter = model.from_environment(folder / "model")
     for line in model.describe(converter):
         print(f"model_{line}" if not line.startswith("#") else line)
     predicted = [converter.convert(pressure) for pressure in codes.PRESSURES_MMHG]
