@@ -52,7 +52,7 @@ The model bench (`model`) takes every parameter from block runs at the corner an
 
 ## Results
 
-Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 626b499, unless another run is named beside it. Both configurations ended SIGNOFF PASS. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet, `doc/datasheet.rst`, gives them as a reference manual with the main curves.
+Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 459080c, unless another run is named beside it. Both configurations ended SIGNOFF PASS. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet, `doc/datasheet.rst`, gives them as a reference manual with the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -86,9 +86,9 @@ The comparator noise estimate is 179 uV rms at tt, 156 uV at ss_cold and 210 uV 
 
 Z sets the droop. Each node carries one 0.42/0.15 um drain, which leaks 72 fA at ff_hot and 70 C on X, Y and Z alike, and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.257 LSB at 70 C to 0.098 LSB at 60 C, 0.037 LSB at 50 C, 0.015 LSB at 40 C and 0.0037 LSB at 0 C. The difference X - Z, which is what the comparator sees, drifts 0.050 LSB over 10 ms because both nodes leak the same way, and the model gives 0.046 LSB for it from the leakage of its DC sweep. The schematic copy of the array droops 0.283 LSB, and the plain copy with M1 alone droops the same, because every node is sampled at VCM and the purge of the middle node changes only the channel current, which is below 0.01 fA in both. Over 100 ms the droop is 2.57 LSB, so the stretch row at 10 S/s is missed.
 
-On the extracted array the LSB side weighs 0.9997 of one MSB unit at tt, 1.0038 at ss_cold and 0.9949 at ff_hot, because about 130 fF of wiring on Y does not follow the MIM corners. The coupling from X to Y beyond the bridge is -0.12 fF (weights, `signoff sim signoff/cdac.toml weights --corner tt,ss_cold,ff_hot` at commit 955671f, whose array is that of 626b499, extracted).
+On the extracted array the LSB side weighs 0.9997 of one MSB unit at tt, 1.0038 at ss_cold and 0.9949 at ff_hot, because about 130 fF of wiring on Y does not follow the MIM corners. The coupling from X to Y beyond the bridge is -0.12 fF (weights, `signoff sim signoff/cdac.toml weights --corner tt,ss_cold,ff_hot` at commit 955671f, whose array is that of 459080c, extracted).
 
-On the converter's loads the comparator decides +-2 LSB of X (+-1.10 mV at 0 mmHg and +-0.94 mV at 520 mmHg at tt) correctly at every corner. The X-Z kick left 10 ns after the strobe is -262 uV and 79 uV at tt, -265 uV and 10 uV at ss_cold, and -203 uV and 229 uV at ff_hot, at 0 and 520 mmHg. It comes from the input pair and the unequal loads of X and Z, and it returns in precharge. The delay is 31 ns at tt, 55 ns at ss_cold and 21 ns at ff_hot (comparator, `signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot` at commit 955671f, whose circuits are those of 626b499, extracted). The offset sigma is 2.60 mV over the 20 fixed-seed samples (offset, extracted) and 2.56 mV with the array's schematic (`signoff sim signoff/jackdaw.toml offset --corner tt --schematic` at commit 955671f). An earlier run, made before the drive switch and the DAC driver were changed and redrawn, gave 1.51 mV. A run of the present netlist with the comparator's earlier drawing gave 2.72 mV, so its redraw is not the cause. Each sample's draws follow the order of every device in the netlist, but 20 samples estimate a sigma to about 16 %, so the change is larger than a new draw alone would explain, and its cause was not traced.
+On the converter's loads the comparator decides +-2 LSB of X (+-1.10 mV at 0 mmHg and +-0.94 mV at 520 mmHg at tt) correctly at every corner. The X-Z kick left 10 ns after the strobe is -262 uV and 79 uV at tt, -265 uV and 10 uV at ss_cold, and -203 uV and 229 uV at ff_hot, at 0 and 520 mmHg. It comes from the input pair and the unequal loads of X and Z, and it returns in precharge. The delay is 31 ns at tt, 55 ns at ss_cold and 21 ns at ff_hot (comparator, `signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot` at commit 955671f, whose circuits are those of 459080c, extracted). The offset sigma is 2.60 mV over the 20 fixed-seed samples (offset, extracted) and 2.56 mV with the array's schematic (`signoff sim signoff/jackdaw.toml offset --corner tt --schematic` at commit 955671f). An earlier run, made before the drive switch and the DAC driver were changed and redrawn, gave 1.51 mV. A run of the present netlist with the comparator's earlier drawing gave 2.72 mV, so its redraw is not the cause. Each sample's draws follow the order of every device in the netlist, but 20 samples estimate a sigma to about 16 %, so the change is larger than a new draw alone would explain, and its cause was not traced.
 
 The SAR logic routes to 154 cells (33 registers) on 5317 um2. Setup slack is set by the 1 us bound that the SDC puts on rst_n, and hold slack by the path of a code register back to its own input at the fast corner (0.880 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
 
@@ -108,4 +108,4 @@ Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Mag
 
 `make crossings` runs each block's bench, the droop bench and the conversion at three corners that cross the specification's pairings (Range crossings in the documentation). It is not part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 626b499 took 830 s on 8 cores.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 459080c took 893 s on 8 cores, against an aim of 30 minutes.
