@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice
+from . import codes, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -106,6 +106,10 @@ class Converter:
         step_y = sum(self.array.y_gain[plate] * moved[plate] for plate in ON_Y) + self.array.y_from_x * step_x
         return step_x, step_y
 
+    def balance(self, step_x):
+        """X - Z from a step of X, before leakage and noise: Z follows X through their coupling."""
+        return self.comparator.pedestal + step_x * (1 - self.array.c_xz / self.array.c_z)
+
     def convert(self, pressure, noise=None):
         """One conversion; noise is a random.Random for the noisy model, or None."""
         array, leakage, comparator = self.array, self.leakage, self.comparator
@@ -132,7 +136,7 @@ class Converter:
 
             drift_x = (held_x + array.y_from_x * held_y) / c_x
             drift_z = held_z / array.c_z
-            difference = comparator.pedestal + step_x * (1 - array.c_xz / array.c_z) + drift_x - drift_z + sampled
+            difference = self.balance(step_x) + drift_x - drift_z + sampled
             if noise is not None:
                 difference += noise.gauss(0.0, comparator.noise)
             if difference > comparator.offset:
@@ -144,16 +148,15 @@ class Converter:
         the final code's plates, leakage left out."""
         code = self.convert(pressure)
         step_x, _ = self.steps(pressure, code)
-        difference = self.comparator.pedestal + step_x * (1 - self.array.c_xz / self.array.c_z) - self.comparator.offset
+        difference = self.balance(step_x) - self.comparator.offset
         return difference / (self.array.lsb_charge(self.vref) / self.capacitance_x(pressure))
 
     def droop_lsb(self, pressure, periods=BITS):
         """Code error that leakage alone causes by the last decision, with every node at VCM, for X - Z against one LSB at X."""
         c_x = self.capacitance_x(pressure)
-        level = self.vcm
-        into_x = self.leakage.at(level) * periods * self.period
-        into_y = self.leakage.at(level) * periods * self.period
-        drift = (into_x + self.array.y_from_x * into_y) / c_x - self.leakage.into_z * periods * self.period / self.array.c_z
+        hold = periods * self.period
+        leaked = self.leakage.at(self.vcm) * hold
+        drift = leaked * (1 + self.array.y_from_x) / c_x - self.leakage.into_z * hold / self.array.c_z
         return abs(drift) / (self.array.lsb_charge(self.vref) / c_x)
 
 
@@ -166,17 +169,17 @@ def ramp(converter, points_per_code=16, noise=None):
     return pressures, [converter.convert(pressure, noise) for pressure in pressures]
 
 
-def linearity(codes):
+def linearity(record):
     """INL and DNL of each inner code from a ramp's code record, by code density, in LSB.
 
     The mean count of the inner codes is one LSB, so INL is taken against the line through the ends.
     """
-    lowest, highest = min(codes), max(codes)
+    lowest, highest = min(record), max(record)
     inner = range(lowest + 1, highest)
     if len(inner) < 2:
         raise ValueError("the ramp crosses fewer than two inner codes")
     counts = {code: 0 for code in inner}
-    for code in codes:
+    for code in record:
         if code in counts:
             counts[code] += 1
     mean = sum(counts.values()) / len(counts)
@@ -187,14 +190,6 @@ def linearity(codes):
         inl[code] = total
         total += dnl[code]
     return inl, dnl
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to pick from")
-    return max(values, key=abs)
 
 
 def code_noise(clean, noisy):
@@ -445,8 +440,8 @@ def main():
         print(f"droop_xz_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1]):.4f}")
         print(f"droop_xz_10sps_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1], 10 * BITS):.4f}")
 
-    print(f"inl_lsb = {abs(worst(inl.values())):.4f}")
-    print(f"dnl_lsb = {abs(worst(dnl.values())):.4f}")
+    print(f"inl_lsb = {abs(codes.worst(list(inl.values()))):.4f}")
+    print(f"dnl_lsb = {abs(codes.worst(list(dnl.values()))):.4f}")
     print("# code_noise_lsb includes quantization and rests on the comparator noise estimate from .noise")
     print(f"code_noise_lsb = {noise:.4f}")
 

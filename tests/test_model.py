@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jackdaw import conversion, model, ngspice
+from jackdaw import codes, conversion, model, ngspice
 
 CASES = Path(__file__).parent / "cases"
 UNIT = 64e-15
@@ -32,17 +32,17 @@ def lsb_at_x(converter):
 # linearity
 
 def test_perfect_array_has_no_inl_or_dnl_beyond_the_ramp_resolution():
-    _, codes = model.ramp(ideal(), POINTS)
-    inl, dnl = model.linearity(codes)
-    assert abs(model.worst(inl.values())) <= 1 / POINTS + 1e-9
-    assert abs(model.worst(dnl.values())) <= 1 / POINTS + 1e-9
+    _, record = model.ramp(ideal(), POINTS)
+    inl, dnl = model.linearity(record)
+    assert abs(codes.worst(list(inl.values()))) <= 1 / POINTS + 1e-9
+    assert abs(codes.worst(list(dnl.values()))) <= 1 / POINTS + 1e-9
 
 
 def test_doubled_bit_weight_raises_inl_past_one_lsb():
-    _, codes = model.ramp(ideal(doubled="b3"), POINTS)
-    inl, dnl = model.linearity(codes)
-    assert abs(model.worst(inl.values())) > 1
-    assert abs(model.worst(dnl.values())) > 0.75
+    _, record = model.ramp(ideal(doubled="b3"), POINTS)
+    inl, dnl = model.linearity(record)
+    assert abs(codes.worst(list(inl.values()))) > 1
+    assert abs(codes.worst(list(dnl.values()))) > 0.75
 
 
 def test_missing_code_reads_as_dnl_of_minus_one():
@@ -59,7 +59,7 @@ def test_record_with_too_few_codes_fails():
 
 @pytest.mark.parametrize("values, expected", [([0.3, -0.8], -0.8), ([-0.8, 0.3], -0.8), ([0.2, 0.9], 0.9), ([0.9, 0.2], 0.9)])
 def test_worst_value_is_picked_in_either_order(values, expected):
-    assert model.worst(values) == expected
+    assert codes.worst(values) == expected
 
 
 @pytest.mark.parametrize("predicted, simulated", [([124, 260, 398], [124, 261, 396]), ([124, 261, 396], [124, 260, 398])])
