@@ -15,7 +15,7 @@ comparator on the converter's loads: kick at 10 ns, decisions at +-2 LSB, output
 * one converter with its own supplies, sensor and code
 * the code sets which plates hang on vref, and bits 2 and 1 come from the shared sources
 .subckt copy clk_s rst_s sample_s drive_s compen_s dac2_s dac1_s
-+ p_mmhg=0 bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit0=0
++ p_mmhg=0 bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit0=0 fine=0
 vvdda vdda_s 0 {vdd}
 rvdda vdda_s vdda 10
 vvddd vddd_s 0 {vdd}
@@ -50,9 +50,19 @@ rdac3 dac3_s dac3 1k
 vdac0 dac0_s 0 {bit0*vdd}
 rdac0 dac0_s dac0 1k
 
+* base or fine range, trim at its middle code
+vfsr0 fsr0_s 0 {fine*vdd}
+rfsr0 fsr0_s fsr0 1k
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k
+rfsr1 0 fsr1 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
 xsensor x drvs 0 sensor p_mmhg={p_mmhg}
 xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ comp vref vcm vdda vddd 0 cdc_core
++ fsr1 fsr0 trim3 trim2 trim1 trim0 comp vref vcm vdda vddd 0 cdc_core
 xload comp 0 0 vddd vddd comp_read sky130_fd_sc_hd__buf_1
 .ends
 

@@ -5,6 +5,7 @@
 .param edge=10n
 .param lag=20n
 .param shift=0
+.param fine=0
 
 * supplies and references with their source impedance
 * the reference steps by shift after sampling, which moves X alone through the sensor and the high plates
@@ -42,9 +43,18 @@ rdac2 high dac2 1k
 rdac1 high dac1 1k
 rdac0 0 dac0 1k
 
+* base or fine range, trim at its middle code
+vfine fine_s 0 {fine*vdd}
+rfsr0 fine_s fsr0 1k
+rfsr1 0 fsr1 1k
+rtrim3 high trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
 xsensor x drvs 0 sensor p_mmhg=260
 xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ comp vref vcm vdda vddd 0 cdc_core
++ fsr1 fsr0 trim3 trim2 trim1 trim0 comp vref vcm vdda vddd 0 cdc_core
 xload comp 0 0 vddd vddd comp_read sky130_fd_sc_hd__buf_1
 
 * reference level for the output, not part of the circuit

@@ -4,29 +4,53 @@ module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic [1:0] fsr,
+    input  logic [3:0] trim,
     output logic       sample,
     output logic       drive,
     output logic       compen,
     output logic [9:0] dac,
+    output logic [1:0] core_fsr,
+    output logic [3:0] core_trim,
     output logic [9:0] code,
+    output logic [1:0] range,
     output logic       valid
 );
 
-    // Every register resets to zero, and the start vector is applied by an output
-    // inversion, so the all-zero state that Verilator starts from is the reset state
-    // even when rst_n never falls in the co-simulation.
+    // Every register resets to zero, and the start vector and the trim's middle code
+    // are applied by output inversions, so the all-zero state that Verilator starts from
+    // is the reset state even when rst_n never falls in the co-simulation.
     localparam logic [9:0] START = 10'b00000_10000;
+    localparam logic [3:0] TRIM_MIDDLE = 4'b1000;
 
     logic [9:0] trial;
     logic [9:0] plates;
     logic       sample_end;
     logic       sample_done;
     logic [9:0] decided;
+    logic [3:0] trim_shift;
+    logic       starting;
 
     assign dac = plates ^ START;
+    assign core_trim = trim_shift ^ TRIM_MIDDLE;
 
     // trial is one-hot on the bit under test and zero in cycle 0
     assign decided = comp ? dac : dac & ~trial;
+
+    // The mode is taken on the rising edge that starts a sample: the one that ends a
+    // conversion, or the first one after rst_n is released while the clock is low.
+    assign starting = trial[0] || (trial == '0 && !sample_done);
+
+    // mode registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            core_fsr   <= '0;
+            trim_shift <= '0;
+        end else if (starting) begin
+            core_fsr   <= (fsr == 2'b11) ? 2'b00 : fsr;
+            trim_shift <= trim ^ TRIM_MIDDLE;
+        end
+    end
 
     // conversion steps
     always_ff @(posedge clk or negedge rst_n) begin
@@ -37,6 +61,7 @@ module sar_logic (
             drive      <= 1'b0;
             compen     <= 1'b0;
             code       <= '0;
+            range      <= '0;
             valid      <= 1'b0;
         end else if (trial == '0) begin
             // Stay in cycle 0 until its falling edge has ended the sample. This only
@@ -56,6 +81,7 @@ module sar_logic (
             drive      <= 1'b0;
             compen     <= 1'b0;
             code       <= decided;
+            range      <= core_fsr;
             valid      <= 1'b1;
         end else begin
             trial  <= trial >> 1;

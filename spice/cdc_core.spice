@@ -1,6 +1,6 @@
 * jackdaw-cdc analog macro
 .subckt cdc_core x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ comp vref vcm vdda vddd vss
++ fsr1 fsr0 trim3 trim2 trim1 trim0 comp vref vcm vdda vddd vss
 
 * logic pin buffers on vddd
 xbclk clk vss vss vddd vddd clk_i sky130_fd_sc_hd__clkbuf_1
@@ -19,6 +19,12 @@ xbdac3 dac3 vss vss vddd vddd d3 sky130_fd_sc_hd__buf_1
 xbdac2 dac2 vss vss vddd vddd d2 sky130_fd_sc_hd__buf_1
 xbdac1 dac1 vss vss vddd vddd d1 sky130_fd_sc_hd__buf_1
 xbdac0 dac0 vss vss vddd vddd d0 sky130_fd_sc_hd__buf_1
+xbfsr1 fsr1 vss vss vddd vddd coarse sky130_fd_sc_hd__buf_1
+xbfsr0 fsr0 vss vss vddd vddd fine sky130_fd_sc_hd__buf_1
+xbtrim3 trim3 vss vss vddd vddd tr3 sky130_fd_sc_hd__buf_1
+xbtrim2 trim2 vss vss vddd vddd tr2 sky130_fd_sc_hd__buf_1
+xbtrim1 trim1 vss vss vddd vddd tr1 sky130_fd_sc_hd__buf_1
+xbtrim0 trim0 vss vss vddd vddd tr0 sky130_fd_sc_hd__buf_1
 xbcomp comp_i vss vss vddd vddd comp sky130_fd_sc_hd__buf_1
 
 * the comparator evaluates only in the low phase while compen is high
@@ -47,4 +53,10 @@ cw_sample sample_i vss 10f
 cw_sampleb sampleb_i vss 10f
 cw_drvr drvr vss 20f
 cw_comp comp_i vss 3f
+cw_fine fine vss 10f
+cw_coarse coarse vss 10f
+cw_tr3 tr3 vss 5f
+cw_tr2 tr2 vss 5f
+cw_tr1 tr1 vss 5f
+cw_tr0 tr0 vss 5f
 .ends
