@@ -1,8 +1,9 @@
-"""Conversion bench: five whole-circuit transients, one a pressure, and the host's fit through them."""
+"""Conversion benches: five whole-circuit transients, one a pressure, and the host's fit through them, in each range."""
 
 import os
 import shutil
 import sys
+from dataclasses import dataclass
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +21,7 @@ DECK = """* conversion at {pressure} mmHg
 .param p_mmhg={pressure}
 .model sar_logic d_cosim simulation="./sar_cosim.so"
 .include "{root}/benches/harness.spice"
+.param fsr={fsr} trim={trim} release={release}
 
 * one conversion after reset, read on the next cycle 0
 .tran 1u {stop} 0 {max_step}
@@ -29,66 +31,134 @@ DECK = """* conversion at {pressure} mmHg
 .meas tran y_max max v(xcore.xcdac.y) from={hold} to={end}
 .meas tran x_min min v(x) from={hold} to={end}
 .meas tran x_max max v(x) from={hold} to={end}
+.meas tran drvs_min min v(drvs) from={hold} to={end}
+.meas tran drvs_max max v(drvs) from={hold} to={end}
+.meas tran drvr_min min v(xcore.drvr) from={hold} to={end}
+.meas tran drvr_max max v(xcore.drvr) from={hold} to={end}
 .end
 """
 
-
-def deck(pressure, header, netlist, max_step):
-    read = 11.25 * PERIOD
-    measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + ["valid"])
-    return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD:.6e}",
-                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + 1e-6:.6e}", end=f"{11.1 * PERIOD:.6e}")
+RANGE_BITS = ["range1", "range0"]
+EXTREMES = ["y_min", "y_max", "x_min", "x_max", "drvs_min", "drvs_max", "drvr_min", "drvr_max"]
 
 
-def convert(pressure, folder, header, netlist, supply, library, max_step="2u"):
-    """Run one conversion and return its code and the extremes of X and Y."""
+@dataclass(frozen=True)
+class Mode:
+    """A range of the converter and how its bench runs it.
+
+    The base range keeps the reset that its signed-off figures were run with, released in the
+    clock's high phase, so the first conversion runs in the reset mode. Every other range releases
+    reset in the low phase, so the first conversion takes the mode pins, and reads one period later.
+    """
+    name: str
+    fsr: int
+    pressures: tuple
+    target: int = 0
+    trim_step_codes: float = 32.0
+    release: float = 50e-6
+    lead: float = 0.0
+
+
+MODES = {
+    "base": Mode("base", 0, codes.PRESSURES_MMHG),
+    "fine": Mode("fine", 1, (0, 65, 130, 195, 260), target=220, trim_step_codes=64.0, release=500e-6, lead=PERIOD),
+    "coarse": Mode("coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD),
+}
+TRIM_MIDDLE = 8
+TRIM_TRIALS = 4
+
+
+def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDDLE):
+    read = 11.25 * PERIOD + mode.lead
+    measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + RANGE_BITS + ["valid"])
+    start = mode.lead
+    return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD + mode.lead:.6e}",
+                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + start + 1e-6:.6e}",
+                       end=f"{11.1 * PERIOD + start:.6e}", fsr=mode.fsr, trim=trim, release=f"{mode.release:.6e}")
+
+
+def convert(pressure, folder, header, netlist, supply, library, max_step="2u", mode=MODES["base"], trim=TRIM_MIDDLE):
+    """Run one conversion and return its code and the extremes of the nodes."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(library, folder / "sar_cosim.so")
     path = folder / "conversion.sp"
-    path.write_text(deck(pressure, header, netlist, max_step))
+    path.write_text(deck(pressure, header, netlist, max_step, mode, trim))
     text = ngspice.run(path, folder / "conversion.log")
-    found = ngspice.values(text, BITS + ["valid", "y_min", "y_max", "x_min", "x_max"])
+    found = ngspice.values(text, BITS + RANGE_BITS + ["valid"] + EXTREMES)
     if codes.code_from_bits([found["valid"]], supply) != 1:
         raise ngspice.SimulationError(f"{pressure} mmHg: no valid code when it is read")
+    if (tag := codes.code_from_bits([found[name] for name in RANGE_BITS], supply)) != mode.fsr:
+        raise ngspice.SimulationError(f"{pressure} mmHg: the code is tagged with range {tag:02b}, not {mode.fsr:02b}")
     return codes.code_from_bits([found[name] for name in BITS], supply), found
 
 
-def main():
+def next_trim(trim, code, mode):
+    """The trim that the last code suggests for the target, one step of the trim moving the code by about its step."""
+    return min(15, max(0, trim + round((mode.target - code) / mode.trim_step_codes)))
+
+
+def search_trim(run, mode):
+    """Trim whose code at 0 mmHg lies nearest the target, as the host picks it at zeroing.
+
+    run(trim) converts at 0 mmHg. The search starts at the middle code and follows the step
+    that each code suggests, at most TRIM_TRIALS conversions. Returns the trim and every trial.
+    """
+    trials, trim = {}, TRIM_MIDDLE
+    for _ in range(TRIM_TRIALS):
+        if trim in trials:
+            break
+        trials[trim] = run(trim)
+        trim = next_trim(trim, trials[trim][0], mode)
+    best = min(trials, key=lambda tried: (abs(trials[tried][0] - mode.target), tried))
+    return best, trials
+
+
+def main(mode):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, supply = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     library = ROOT / "build/cosim/sar_cosim.so"
     if not library.exists():
         sys.exit(f"{library} is missing: run make cosim")
 
-    # five single-threaded ngspice runs and the model's block runs side by side, each in its own folder
-    with ThreadPoolExecutor(max_workers=len(codes.PRESSURES_MMHG) + 1) as pool:
-        runs = [pool.submit(convert, pressure, folder / f"p{pressure}", header, netlist, supply, library)
-                for pressure in codes.PRESSURES_MMHG]
-        modelled = pool.submit(model.from_environment, folder / "model")
-        converted = [run.result() for run in runs]
+    def run(pressure, trim):
+        return convert(pressure, folder / f"p{pressure}_trim{trim}", header, netlist, supply, library, mode=mode, trim=trim)
+
+    # single-threaded ngspice runs and the model's block runs side by side, each in its own folder;
+    # the trim search runs its conversions at 0 mmHg one after another
+    lowest_pressure, *others = mode.pressures
+    with ThreadPoolExecutor(max_workers=len(mode.pressures) + 1) as pool:
+        modelled = pool.submit(model.from_environment, folder / "model", mode.fsr)
+        if mode.target:
+            trim, trials = search_trim(lambda trial: run(lowest_pressure, trial), mode)
+        else:
+            trim, trials = TRIM_MIDDLE, {}
+        first = pool.submit(lambda: trials[trim] if trim in trials else run(lowest_pressure, trim))
+        runs = [first] + [pool.submit(run, pressure, trim) for pressure in others]
+        converted = [each.result() for each in runs]
         converter = modelled.result()
 
-    results, lowest, highest = [], {"x": [], "y": []}, {"x": [], "y": []}
-    for pressure, (code, found) in zip(codes.PRESSURES_MMHG, converted):
+    print(f"trim = {trim}")
+    for tried, (code, _) in sorted(trials.items()):
+        print(f"trim_search_{tried}_code = {code}")
+    results = []
+    for pressure, (code, _) in zip(mode.pressures, converted):
         results.append(code)
-        for node in lowest:
-            lowest[node].append(found[f"{node}_min"])
-            highest[node].append(found[f"{node}_max"])
         print(f"code_{pressure}mmhg = {code}")
 
-    errors = codes.fit_errors(codes.PRESSURES_MMHG, results)
-    for pressure, error in zip(codes.PRESSURES_MMHG, errors):
+    errors = codes.fit_errors(mode.pressures, results)
+    for pressure, error in zip(mode.pressures, errors):
         print(f"error_{pressure}mmhg_lsb = {error:.4f}")
-    for node in lowest:
-        print(f"{node}_lowest_v = {min(lowest[node]):.4f}")
-        print(f"{node}_highest_v = {max(highest[node]):.4f}")
+    for node in ("x", "y", "drvs", "drvr"):
+        print(f"{node}_lowest_v = {min(found[f'{node}_min'] for _, found in converted):.4f}")
+        print(f"{node}_highest_v = {max(found[f'{node}_max'] for _, found in converted):.4f}")
     print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
 
-    # the model at the same corner, from its own block runs in this folder
+    # the model at the same corner and trim, from its own block runs in this folder
+    converter.trim = trim
     for line in model.describe(converter):
         print(f"model_{line}" if not line.startswith("#") else line)
-    predicted = [converter.convert(pressure) for pressure in codes.PRESSURES_MMHG]
-    for pressure, code in zip(codes.PRESSURES_MMHG, predicted):
+    predicted = [converter.convert(pressure) for pressure in mode.pressures]
+    for pressure, code in zip(mode.pressures, predicted):
         print(f"model_code_{pressure}mmhg = {code}")
         print(f"model_residue_{pressure}mmhg_lsb = {converter.residue_lsb(pressure):.3f}")
     print(f"model_agreement_lsb = {agreement(predicted, results)}")
@@ -103,6 +173,9 @@ def agreement(predicted, simulated):
 
 if __name__ == "__main__":
     try:
-        main()
+        name = sys.argv[1] if len(sys.argv) > 1 else "base"
+        if name not in MODES:
+            raise ValueError(f"no range called {name}: {', '.join(MODES)}")
+        main(MODES[name])
     except (ngspice.SimulationError, ValueError) as error:
         sys.exit(f"conversion: {error}")

@@ -4,18 +4,23 @@ While it holds, X keeps its sampled charge, so a trial moves it by
 
     V_X - V_CM = sum_k w_k (V_k - V_k,sample) / C_X
 
-over every plate k: the ten DAC plates, DRVS under the sensor and the offset capacitor, and DRVR
-under the reference. w_k is the charge that plate k pushes into X per volt with X held, through the
+over every plate k: the ten DAC plates, DRVS under the sensor and the offset capacitor, DRVR
+under the reference, and the four trim plates. w_k is the charge that plate k pushes into X per volt with X held, through the
 bridge for the plates on Y, and C_X is all the capacitance of X with Y free. The comparator keeps a
 bit when X - Z, less the comparator's offset, is positive. Leakage adds charge to X, Y and Z along
 the conversion, and sampled kT/C noise and the comparator's own noise are drawn as Gaussians.
+
+The range sets the plates' high levels: the fine range takes the DAC plates to VCM and the coarse
+range the drive, so one LSB of charge is a unit over 32 times the DAC's high level. Each trim plate
+follows DRVS, follows DRVR or stays at ground, as the trim code selects.
 """
 
 import math
 import os
 import random
 import sys
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import codes, ngspice
@@ -23,11 +28,15 @@ from . import codes, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 PERIOD = 1 / 1.1e3
-RANGE_MMHG = (0, 520)
+WINDOW_MMHG = {0: (0, 520), 1: (0, 260), 2: (0, 520)}
+FINE, COARSE = 1, 2
+TRIM_MIDDLE = 8
+FINE_TARGET = 220
 BITS = 10
 START = 0b00000_10000
 DAC_PLATES = tuple(f"b{bit}" for bit in range(9, -1, -1))
-PLATES = DAC_PLATES + ("drvs", "drvr")
+TRIM_PLATES = ("t2", "t1", "t0", "tn")
+PLATES = DAC_PLATES + ("drvs", "drvr") + TRIM_PLATES
 ON_Y = ("b4", "b3", "b2", "b1", "b0")
 TEMPERATURES = (0, 27, 40, 50, 60, 70)
 
@@ -47,9 +56,9 @@ class Array:
     c_xz: float
     y_from_x: float
 
-    def lsb_charge(self, vref):
-        """One LSB of charge at X: bit 5 is one MSB unit, 32 LSB."""
-        return vref * self.weight["b5"] / 32
+    def lsb_charge(self, dac_high):
+        """One LSB of charge at X: bit 5 is one MSB unit, 32 LSB, swung to the DAC's high level."""
+        return dac_high * self.weight["b5"] / 32
 
 
 @dataclass
@@ -85,16 +94,36 @@ class Converter:
     vcm: float
     temperature: float = 27.0
     period: float = PERIOD
+    fsr: int = 0
+    trim: int = TRIM_MIDDLE
     log: list = field(default_factory=list)
     leakage_by_temperature: dict = field(default_factory=dict)
 
     def capacitance_x(self, pressure):
         return self.array.c_x + SENSOR_SLOPE * pressure
 
+    @property
+    def dac_high(self):
+        return self.vcm if self.fsr == FINE else self.vref
+
+    @property
+    def drive_high(self):
+        return self.vcm if self.fsr == COARSE else self.vref
+
+    @property
+    def window(self):
+        return WINDOW_MMHG[self.fsr]
+
+    def lsb_charge(self):
+        return self.array.lsb_charge(self.dac_high)
+
     def levels(self, dac, drive):
-        """Plate voltages: a DAC bit of 1 pulls its plate low, and the drive swaps DRVS and DRVR."""
-        found = {plate: self.vref * (1 - (dac >> (9 - index) & 1)) for index, plate in enumerate(DAC_PLATES)}
-        found["drvs"], found["drvr"] = (self.vref, 0.0) if drive else (0.0, self.vref)
+        """Plate voltages: a DAC bit of 1 pulls its plate low, the drive swaps DRVS and DRVR, and
+        each trim plate follows the drive that the trim code gives it."""
+        found = {plate: self.dac_high * (1 - (dac >> (9 - index) & 1)) for index, plate in enumerate(DAC_PLATES)}
+        found["drvs"], found["drvr"] = (self.drive_high, 0.0) if drive else (0.0, self.drive_high)
+        for plate, follows in trim_plates(self.trim).items():
+            found[plate] = found[follows] if follows else 0.0
         return found
 
     def steps(self, pressure, dac):
@@ -149,7 +178,7 @@ class Converter:
         code = self.convert(pressure)
         step_x, _ = self.steps(pressure, code)
         difference = self.balance(step_x) - self.comparator.offset
-        return difference / (self.array.lsb_charge(self.vref) / self.capacitance_x(pressure))
+        return difference / (self.lsb_charge() / self.capacitance_x(pressure))
 
     def droop_lsb(self, pressure, periods=BITS):
         """Code error that leakage alone causes by the last decision, with every node at VCM, for X - Z against one LSB at X."""
@@ -157,12 +186,37 @@ class Converter:
         hold = periods * self.period
         leaked = self.leakage.at(self.vcm) * hold
         drift = leaked * (1 + self.array.y_from_x) / c_x - self.leakage.into_z * hold / self.array.c_z
-        return abs(drift) / (self.array.lsb_charge(self.vref) / c_x)
+        return abs(drift) / (self.lsb_charge() / c_x)
+
+
+def trim_plates(trim):
+    """The drive that each trim plate follows, drvs or drvr, or None for ground.
+
+    Plates t2, t1 and t0 follow drvs where trim[3] and their own bit are set, and drvr where
+    both are clear; tn follows drvr where trim[3] is clear. The step is trim - 8 units.
+    """
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim {trim} is not a four-bit code")
+    high = bool(trim & 8)
+    found = {}
+    for plate, bit in (("t2", 4), ("t1", 2), ("t0", 1)):
+        if bool(trim & bit) == high:
+            found[plate] = "drvs" if high else "drvr"
+        else:
+            found[plate] = None
+    found["tn"] = None if high else "drvr"
+    return found
+
+
+def nearest_trim(converter, target, pressure=0):
+    """The trim whose code at the given pressure lies nearest the target, as the host picks it."""
+    codes_at = {trim: replace(converter, trim=trim).convert(pressure) for trim in range(16)}
+    return min(codes_at, key=lambda trim: (abs(codes_at[trim] - target), trim))
 
 
 def ramp(converter, points_per_code=16, noise=None):
     """Pressures of a slow ramp over the range and the code of each, with several points per code."""
-    low, high = RANGE_MMHG
+    low, high = converter.window
     span = abs(converter.convert(high) - converter.convert(low))
     count = max(2, points_per_code * span + 1)
     pressures = [low + (high - low) * index / (count - 1) for index in range(count)]
@@ -323,6 +377,7 @@ TRIP = """* model parameters: the comparator's trip point on the converter's loa
 .include "{root}/spice/cdc_core.spice"
 .include "{root}/benches/sensor.spice"
 .include "{root}/benches/trip.spice"
+.param fine={fine}
 .end
 """
 
@@ -365,24 +420,39 @@ def read_trip(text):
     return trip
 
 
-def measure(folder, header, netlist, vdd, vref, vcm, temperature):
-    """Run the block decks in folder and build the converter that they describe."""
+def run_trip(folder, header, netlist, fine):
+    """The trip search on the whole macro, in the base or the fine range's comparator setting."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "trip.sp"
+    deck.write_text(TRIP.format(header=header, netlist=netlist, root=ROOT, fine=int(fine)))
+    return read_trip(ngspice.run(deck, folder / "trip.log"))
+
+
+def comparator_from(trip, noise_path):
+    noise = noise_from(noise_path, trip["integration_ns"] * 1e-9)
+    log = [f"trip search resolution {trip['resolution_uv']:.1f} uV", f"integration window {trip['integration_ns']:.2f} ns"]
+    return Comparator(trip["offset_mv"] * 1e-3, trip["pedestal_uv"] * 1e-6, noise), log
+
+
+def measure(folder, header, netlist, vdd, vref, vcm, temperature, fsr=0):
+    """Run the block decks in folder and build the converter that they describe, in the range fsr.
+
+    The trip search runs beside the block deck, in its own folder, with the comparator set for the range.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "blocks.sp"
     deck.write_text(blocks_deck(header, netlist, vdd))
-    array = read_blocks(ngspice.run(deck, folder / "blocks.log"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tripped = pool.submit(run_trip, folder / "trip", header, netlist, fsr == FINE)
+        array = read_blocks(ngspice.run(deck, folder / "blocks.log"))
+        trip = tripped.result()
     leakage = leakage_from(folder / "leakage.txt", vcm)
+    comparator, log = comparator_from(trip, folder / "noise.txt")
 
-    deck = folder / "trip.sp"
-    deck.write_text(TRIP.format(header=header, netlist=netlist, root=ROOT))
-    trip = read_trip(ngspice.run(deck, folder / "trip.log"))
-    noise = noise_from(folder / "noise.txt", trip["integration_ns"] * 1e-9)
-    comparator = Comparator(trip["offset_mv"] * 1e-3, trip["pedestal_uv"] * 1e-6, noise)
-
-    converter = Converter(array, leakage, comparator, vref, vcm, temperature)
-    converter.log += [f"trip search resolution {trip['resolution_uv']:.1f} uV",
-                      f"integration window {trip['integration_ns']:.2f} ns"]
+    converter = Converter(array, leakage, comparator, vref, vcm, temperature, fsr=fsr)
+    converter.log += log
     converter.leakage_by_temperature = {t: leakage_from(folder / f"leakage_{t}.txt", vcm) for t in TEMPERATURES}
     return converter
 
@@ -394,18 +464,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def from_environment(folder=None):
+def from_environment(folder=None, fsr=0):
     given = environment()
     return measure(folder or Path(given["SIGNOFF_DIR"]) / "model", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"],
                    float(given["SIGNOFF_VDD"]), float(given["SIGNOFF_VREF"]), float(given["SIGNOFF_VCM"]),
-                   float(given["SIGNOFF_TEMP"]))
+                   float(given["SIGNOFF_TEMP"]), fsr)
 
 
 def describe(converter):
-    """Parameter lines, for the log of a run."""
+    """Parameter lines, for the log of a run. Weights are in LSB of the base range."""
     array, vref = converter.array, converter.vref
     lsb = array.lsb_charge(vref)
-    lines = [f"weight_{plate}_lsb = {array.weight[plate] * vref / lsb:.4f}" for plate in PLATES]
+    lines = [f"fsr = {converter.fsr}", f"trim = {converter.trim}"]
+    lines += [f"weight_{plate}_lsb = {array.weight[plate] * vref / lsb:.4f}" for plate in PLATES]
     lines += [f"c_x_pf = {array.c_x * 1e12:.4f}", f"c_z_pf = {array.c_z * 1e12:.4f}",
               f"c_xz_ff = {array.c_xz * 1e15:.4f}", f"y_from_x = {array.y_from_x:.5f}",
               f"leakage_x_fa = {converter.leakage.at(converter.vcm) * 1e15:.3f}",
@@ -413,37 +484,66 @@ def describe(converter):
               f"offset_mv = {converter.comparator.offset * 1e3:.4f}",
               f"pedestal_uv = {converter.comparator.pedestal * 1e6:.2f}",
               f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}",
-              f"comparator_noise_lsb = {converter.comparator.noise / (lsb / array.c_x):.4f}"]
+              f"comparator_noise_lsb = {converter.comparator.noise / (converter.lsb_charge() / array.c_x):.4f}"]
     return lines + [f"# {line}" for line in converter.log]
 
 
-def main():
-    converter = from_environment()
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    for line in describe(converter):
-        print(line)
-    print("# comparator_noise_uv is an estimate from .noise over the integration window; ngspice devices are silent in transient")
-
+def characterise(converter, seed, record):
+    """INL, DNL and code noise over a slow ramp of the converter's window; the ramp is written to record."""
     pressures, clean = ramp(converter)
     inl, dnl = linearity(clean)
     noisy = [converter.convert(pressure, random.Random(f"{seed}:{index}")) for index, pressure in enumerate(pressures)]
-    noise = code_noise(clean, noisy)
-    with open(Path(os.environ["SIGNOFF_DIR"]) / "model/ramp.csv", "w") as record:
-        record.write("pressure_mmhg,code,noisy_code\n")
-        record.writelines(f"{pressure:.5f},{code},{noisy_code}\n" for pressure, code, noisy_code in zip(pressures, clean, noisy))
-    print(f"ramp_points = {len(pressures)}")
-    print(f"code_0mmhg = {clean[0]}")
-    print(f"code_520mmhg = {clean[-1]}")
+    with open(record, "w") as out:
+        out.write("pressure_mmhg,code,noisy_code\n")
+        out.writelines(f"{pressure:.5f},{code},{noisy_code}\n" for pressure, code, noisy_code in zip(pressures, clean, noisy))
+    return {"ramp_points": len(pressures), "code_low": clean[0], "code_high": clean[-1],
+            "inl_lsb": abs(codes.worst(list(inl.values()))), "dnl_lsb": abs(codes.worst(list(dnl.values()))),
+            "code_noise_lsb": code_noise(clean, noisy)}
+
+
+def main():
+    given = environment()
+    folder = Path(given["SIGNOFF_DIR"]) / "model"
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+
+    # the fine range's comparator setting has its own trip search beside the base range's block runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fine_trip = pool.submit(run_trip, folder / "trip_fine", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"], True)
+        converter = from_environment(folder)
+        comparator, log = comparator_from(fine_trip.result(), folder / "noise.txt")
+    fine = replace(converter, comparator=comparator, fsr=FINE, log=log)
+    fine = replace(fine, trim=nearest_trim(fine, FINE_TARGET))
+
+    for line in describe(converter):
+        print(line)
+    for line in describe(fine):
+        print(f"fine_{line}" if not line.startswith("#") else line)
+    print("# comparator_noise_uv is an estimate from .noise over the integration window; ngspice devices are silent in transient")
+
+    base_figures = characterise(converter, seed, folder / "ramp.csv")
+    fine_figures = characterise(fine, seed, folder / "ramp_fine.csv")
+    low, high = converter.window
+    print(f"ramp_points = {base_figures['ramp_points']}")
+    print(f"code_{low}mmhg = {base_figures['code_low']}")
+    print(f"code_{high}mmhg = {base_figures['code_high']}")
+    low, high = fine.window
+    print(f"fine_ramp_points = {fine_figures['ramp_points']}")
+    print(f"fine_code_{low}mmhg = {fine_figures['code_low']}")
+    print(f"fine_code_{high}mmhg = {fine_figures['code_high']}")
 
     for temperature, leakage in sorted(converter.leakage_by_temperature.items()):
-        held = Converter(converter.array, leakage, converter.comparator, converter.vref, converter.vcm, temperature)
-        print(f"droop_xz_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1]):.4f}")
-        print(f"droop_xz_10sps_{temperature}c_lsb = {held.droop_lsb(RANGE_MMHG[1], 10 * BITS):.4f}")
+        for name, each in (("", converter), ("fine_", fine)):
+            held = replace(each, leakage=leakage, temperature=temperature)
+            print(f"{name}droop_xz_{temperature}c_lsb = {held.droop_lsb(each.window[1]):.4f}")
+            print(f"{name}droop_xz_10sps_{temperature}c_lsb = {held.droop_lsb(each.window[1], 10 * BITS):.4f}")
 
-    print(f"inl_lsb = {abs(codes.worst(list(inl.values()))):.4f}")
-    print(f"dnl_lsb = {abs(codes.worst(list(dnl.values()))):.4f}")
-    print("# code_noise_lsb includes quantization and rests on the comparator noise estimate from .noise")
-    print(f"code_noise_lsb = {noise:.4f}")
+    print(f"inl_lsb = {base_figures['inl_lsb']:.4f}")
+    print(f"dnl_lsb = {base_figures['dnl_lsb']:.4f}")
+    print(f"inl_fine_lsb = {fine_figures['inl_lsb']:.4f}")
+    print(f"dnl_fine_lsb = {fine_figures['dnl_lsb']:.4f}")
+    print("# code noise includes quantization and rests on the comparator noise estimate from .noise")
+    print(f"code_noise_lsb = {base_figures['code_noise_lsb']:.4f}")
+    print(f"code_noise_fine_lsb = {fine_figures['code_noise_lsb']:.4f}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ def ideal(noise=0.0, doubled=None, temperature=27.0):
     if doubled:
         weight[doubled] *= 2
     weight["drvs"], weight["drvr"] = 1.9e-12, 1.6e-12
+    weight.update(t2=4 * UNIT, t1=2 * UNIT, t0=UNIT, tn=UNIT)
     y_gain = {plate: 0.0 for plate in model.ON_Y}
     array = model.Array(weight, y_gain, c_x=7e-12, c_z=6e-12, c_xz=0.0, y_from_x=0.0)
     leakage = model.Leakage([0.0, VREF], [0.0, 0.0], 0.0)
@@ -142,3 +143,72 @@ def test_residue_lies_within_the_code_for_an_exact_array():
     converter = ideal()
     for pressure in (0, 130, 260, 390, 520):
         assert -1e-9 <= converter.residue_lsb(pressure) <= 1 + 1e-9
+
+
+# ranges and trim
+
+@pytest.mark.parametrize("trim, expected", [
+    (8, {"t2": None, "t1": None, "t0": None, "tn": None}),
+    (15, {"t2": "drvs", "t1": "drvs", "t0": "drvs", "tn": None}),
+    (9, {"t2": None, "t1": None, "t0": "drvs", "tn": None}),
+    (7, {"t2": None, "t1": None, "t0": None, "tn": "drvr"}),
+    (0, {"t2": "drvr", "t1": "drvr", "t0": "drvr", "tn": "drvr"}),
+    (4, {"t2": None, "t1": "drvr", "t0": "drvr", "tn": "drvr"}),
+])
+def test_trim_plates_follow_the_offset_binary_code(trim, expected):
+    assert model.trim_plates(trim) == expected
+
+
+@pytest.mark.parametrize("trim", [-1, 16])
+def test_trim_outside_four_bits_fails(trim):
+    with pytest.raises(ValueError):
+        model.trim_plates(trim)
+
+
+@pytest.mark.parametrize("fsr, step", [(0, 32), (model.FINE, 64), (model.COARSE, 16)])
+def test_one_trim_step_moves_the_code_by_one_unit_of_drive(fsr, step):
+    converter = model.replace(ideal(), fsr=fsr)
+    middle = converter.convert(100)
+    assert model.replace(converter, trim=9).convert(100) - middle == pytest.approx(step, abs=1)
+    assert model.replace(converter, trim=6).convert(100) - middle == pytest.approx(-2 * step, abs=1)
+
+
+def test_fine_range_doubles_the_codes_of_a_span_and_coarse_halves_them():
+    base = ideal()
+    span = base.convert(200) - base.convert(100)
+    assert model.replace(base, fsr=model.FINE).convert(200) - model.replace(base, fsr=model.FINE).convert(100) == pytest.approx(2 * span, abs=1)
+    assert model.replace(base, fsr=model.COARSE).convert(200) - model.replace(base, fsr=model.COARSE).convert(100) == pytest.approx(span / 2, abs=1)
+
+
+def test_nearest_trim_brings_the_code_to_its_target():
+    converter = model.replace(ideal(), fsr=model.FINE)
+    trim = model.nearest_trim(converter, 220)
+    assert abs(model.replace(converter, trim=trim).convert(0) - 220) <= 32
+
+
+# trim search of the range benches
+
+def fake_run(slope, offset, calls):
+    def run(trim):
+        calls.append(trim)
+        return offset + slope * (trim - 8), {}
+    return run
+
+
+def test_trim_search_finds_the_trim_nearest_the_target():
+    calls = []
+    trim, trials = conversion.search_trim(fake_run(64, 100, calls), conversion.MODES["fine"])
+    assert trim == 10 and trials[10][0] == 228
+    assert len(calls) <= conversion.TRIM_TRIALS
+
+
+def test_trim_search_takes_a_real_step_that_differs_from_the_nominal_one():
+    calls = []
+    trim, trials = conversion.search_trim(fake_run(40, 500, calls), conversion.MODES["fine"])
+    assert trim == 1 and trials[1][0] == 220
+    assert len(calls) == len(set(calls)) <= conversion.TRIM_TRIALS
+
+
+@pytest.mark.parametrize("code, expected", [(5000, 0), (-5000, 15)])
+def test_next_trim_stays_within_four_bits(code, expected):
+    assert conversion.next_trim(8, code, conversion.MODES["coarse"]) == expected
