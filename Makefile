@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings flow clean
+.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings spread offset-100 flow clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim layout
@@ -35,8 +35,16 @@ blocks: netlist layout
 CROSSINGS := ff_hot_low_supply,ss_cold_cap_low,ff_hot_cap_high
 
 crossings: netlist cosim layout
-	@for bench in $(BLOCK_BENCHES) droop conversion; do \
+	@for bench in $(BLOCK_BENCHES) droop conversion conversion_fine; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
+
+# the base range with the sensor's base capacitance 60 fF low and high, before and after the trim
+spread: netlist cosim layout
+	signoff sim benches/spread.toml spread --corner ss_cold,ff_hot --out build/spread
+
+# the offset over 100 fixed-seed samples, five times CI's
+offset-100: netlist cosim layout
+	signoff sim $(CONFIG) offset --corner tt --samples 100 --out build/offset-100
 
 check: netlist cosim layout blocks flow
 	$(PYTHON) -m pytest -q tests

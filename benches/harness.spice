@@ -4,7 +4,7 @@
 * first conversion take them, where one released in the high phase starts in the reset mode
 .param period={1/1.1k}
 .param edge=10n
-.param fsr=0 trim=8 release=50u
+.param fsr=0 trim=8 release=50u sensor_base=1.6p
 
 * supplies and references with their source impedance
 vvdda vdda_s 0 {vdd}
@@ -33,7 +33,7 @@ vtrim1 trim1_pin 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0_pin 0 {vdd*(trim-2*floor(trim/2))}
 
 * sensor and converter
-xsensor x drvs 0 sensor p_mmhg={p_mmhg}
+xsensor x drvs 0 sensor p_mmhg={p_mmhg} base={sensor_base}
 xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + fsr1 fsr0 trim3 trim2 trim1 trim0 comp vref vcm vdda vddd 0 cdc_core
 

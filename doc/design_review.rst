@@ -138,3 +138,93 @@ The first circuit that converted at every corner was read as netlists, benches a
      - minor
      - Both plates swap in one short break-before-make step, with 0.5 um gates, a DRVS pull-up four times the DRVR switch and a DRVS pull-down twice it, so DRVS rises while DRVR and the MSB plate fall. A first fix that waited for DRVR before releasing DRVS bounded the plates but let X fall to 0.097 V at ss_cold, and was dropped.
      - drive_switch bench prints the lowest and highest DRVS and DRVR at each swap edge and beyond_rails_v; conversion bench prints the lowest X through the whole conversion and the swap back
+
+Review of the modes
+-------------------
+
+The plan for a programmable full-scale range with an offset trim and for correlated double sampling was reviewed against the specification, the plan and the base mode's results before either was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - Code n is registered on the rising edge that also sets up sample n+1, so a mode pin written near that edge has no safe time. Clearing cds after a pol = 0 conversion leaves the drive high and the mirrored start vector, and the next base conversion reads 1007 at every pressure. A range written after the cycle 0 falling edge drops 1007 LSB of plates from VREF to VCM while X floats, and every code clips at 0.
+     - blocks a mode
+     - sar_logic takes fsr and trim on the rising edge that starts a sample and drives cdc_core only from those registers. Each code leaves tagged with the range it was converted in (range[1:0]).
+     - logic bench changing fsr and trim on every cycle, on the RTL, the synthesised and the routed netlists; the planted fault mode_pins_to_core drives cdc_core from the pins and must fail it; the range benches check the tag of every code
+   * - MR2
+     - Droop in LSB doubles in the fine range: Z would droop 0.51 LSB at ff_hot and 0.63 LSB at ff, 70 C and 1.62 V, and X alone 0.41 and 0.52 LSB.
+     - degrades margin
+     - CZ grows from 96 to 128 units. X's share stays its leaked charge over one LSB of charge. The droop row is carried into the fine range and the low-supply crossing is run there too.
+     - droop_fine row at ff_hot (extracted array); fine-range droop at the crossing ff_hot_low_supply in doc/crossings.rst
+   * - MR3
+     - A trim that centres the code at 0 mmHg leaves 479 codes above it, 229 mmHg at tt and 199 mmHg with cap low, short of the fine range's 260 mmHg.
+     - blocks the top of the fine window
+     - A target code per range at 0 mmHg (220 fine, 350 coarse). The benches trim at 0 mmHg and then check the codes up to the window's top.
+     - conversion_fine and conversion_coarse benches: trim search at 0 mmHg, then five pressures up to 260 or 520 mmHg at every corner
+   * - MR4
+     - Sixteen trim levels cannot give steps of at most 32 base codes, a span of +-240 codes and a level at zero at once. The need is about -185 to +165 base codes.
+     - minor
+     - trim[3:0] is offset binary, -8 to +7 steps of one unit times the drive's high level (32 base codes), and 1000 is the window of the base mode.
+     - base-range rows at trim = 1000; ``make spread`` with the sensor 60 fF high and low
+   * - MR5
+     - The plan said that the pair of CDS conversions removes the sensor's base capacitance. The mean of a pair still holds VREF (Cs0 + Coff - Cr), 108 codes at 0 mmHg at tt.
+     - minor
+     - The pair removes the comparator offset, and the host's two-point fit still removes the base capacitance in every mode.
+     - CDS conversion bench fitting the pair means; not built yet, and its rows codes_cds_typical and codes_cds_corners stand in signoff/pending
+
+Review of the landed converter
+------------------------------
+
+The converter with its array drawn, its model, its flow and its datasheet was read as netlists, layout, waveforms at ff_hot and ss_cold, and reports of a fresh-clone CI run. Transistor conversions around two major carries were compared with the model, and the offset was rerun over 100 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - Code 28 at ss_cold and 0 mmHg, and 27 at ff_hot with cap high (extracted). A sensor 67 fF (4.2 %) low clips at code 0, and no bench varied the sensor.
+     - degrades range
+     - The offset trim.
+     - ``make spread``: the base range with the sensor's base capacitance 60 fF high and low at ss_cold and ff_hot, before and after the trim, codes left at each end printed
+   * - LR2
+     - In the converter DRVS peaked at 2.121 V (VDD + 0.14 V, about 2 ns) at the swap back at ff_hot and 520 mmHg and dipped to -0.07 V at the first swap. The documents quoted 0.1 V from the drive_switch bench alone.
+     - minor
+     - The documents give the converter's own figure.
+     - conversion benches print the lowest and highest DRVS and DRVR through the conversion and the swap back
+   * - LR3
+     - The VREF pfets of drive_switch had their wells on VDDA and those of dac_driver on VREF. VREF above VDDA forward biased M12 and M14.
+     - minor
+     - Every pfet that passes VREF, VCM or a level taken from them has its well on VREF, in drive_switch, dac_driver, range_switch and trim_driver alike. VCM is derived from VREF and never above it.
+     - schematics; the block benches of dac_driver and drive_switch at both high levels
+   * - LR4
+     - The documents said that the off T-switch sees almost no drain-source voltage. While held, X swings 0.31 to 1.24 V and Y 0.42 to 1.49 V against a middle node at VCM, so M1 sees up to 0.5 V. Droop is M1's drain junction either way, as the plain copy shows, and the switch's on-resistance is 3.5 Mohm at ss_cold, near threshold.
+     - minor
+     - The README and the datasheet say what the T-switch does in this design and what it does not, with the figures.
+     - README and datasheet
+   * - LR5
+     - The entry "Non-overlap" in doc/failures.rst (1 um and 2 um gates, 1.4 to 3.1 ns) contradicted the netlist (0.5 um) and a later entry.
+     - minor
+     - Entry corrected.
+     - doc/failures.rst
+   * - LR6
+     - At tt the transistor transitions sit within 0.11 LSB of the model at 511/512 and 0.24 LSB at 255/256, and the code below each carry is 0.06 LSB narrower on the transistors than in the model.
+     - none
+     - A make target outside CI bisects the transistor transitions at the two carries and prints them beside the model's.
+     - ``make carries``; results in doc/crossings.rst
+   * - LR7
+     - The offset sigma's rise from 1.51 to 2.60 mV was a new mismatch draw, because ngspice draws in netlist order and the comparator's devices moved. 100 samples at tt give 2.29 mV (95 % interval 2.01 to 2.66 mV). The README said otherwise.
+     - minor
+     - README and CR5 corrected.
+     - ``make offset-100``, a 100-sample offset run outside CI; its figure is recorded in the README

@@ -100,7 +100,7 @@ Stack node of the non-overlap gates at ss_cold with low passives
    Once the gates went to 0.5 um, the series pfet under each NOR's stack node leaked more than the 0.42/0.15 um pfet that pins the node at vdda. With both inputs high the node settled near 1.17 V between two leakages far below gmin, and at the crossing corner ss_cold_cap_low the conversion at 130 mmHg took steps of 2 ns through every evaluation and ran for more than 15 minutes (under signoff's ngspice settings, and in 100 s without them). The pinning pfet is now 2/0.15 um, and the same conversion takes 16 s.
 
 Non-overlap
-   With L = 0.5 um delay inverters the non-overlap was only 0.09 ns. L = 1 um NOR gates and L = 2 um delay inverters give 1.4 ns to 3.1 ns.
+   With L = 0.5 um delay inverters the first drive switch had only 0.09 ns of non-overlap. L = 1 um NOR gates and L = 2 um delay inverters then gave 1.4 ns to 3.1 ns, but that long gap let both plates float (see the entry on floating plates in the break-before-make gap). The drive switch now has 0.5 um gates again, with 0.12 ns to 0.55 ns of non-overlap in its testbench.
 
 Benches
 -------

@@ -21,7 +21,7 @@ DECK = """* conversion at {pressure} mmHg
 .param p_mmhg={pressure}
 .model sar_logic d_cosim simulation="./sar_cosim.so"
 .include "{root}/benches/harness.spice"
-.param fsr={fsr} trim={trim} release={release}
+.param fsr={fsr} trim={trim} release={release} sensor_base={sensor_base}
 
 * one conversion after reset, read on the next cycle 0
 .tran 1u {stop} 0 {max_step}
@@ -63,26 +63,31 @@ MODES = {
     "base": Mode("base", 0, codes.PRESSURES_MMHG),
     "fine": Mode("fine", 1, (0, 65, 130, 195, 260), target=220, trim_step_codes=64.0, release=500e-6, lead=PERIOD),
     "coarse": Mode("coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD),
+    "spread": Mode("spread", 0, (0, 520), target=200, release=500e-6, lead=PERIOD),
 }
+SPREAD_FF = (-60, 60)
 TRIM_MIDDLE = 8
 TRIM_TRIALS = 4
+SENSOR_BASE = 1.6e-12
 
 
-def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDDLE):
+def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDDLE, sensor_base=SENSOR_BASE):
     read = 11.25 * PERIOD + mode.lead
     measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + RANGE_BITS + ["valid"])
     start = mode.lead
     return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD + mode.lead:.6e}",
                        max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + start + 1e-6:.6e}",
-                       end=f"{11.1 * PERIOD + start:.6e}", fsr=mode.fsr, trim=trim, release=f"{mode.release:.6e}")
+                       end=f"{11.1 * PERIOD + start:.6e}", fsr=mode.fsr, trim=trim, release=f"{mode.release:.6e}",
+                       sensor_base=f"{sensor_base:.6e}")
 
 
-def convert(pressure, folder, header, netlist, supply, library, max_step="2u", mode=MODES["base"], trim=TRIM_MIDDLE):
+def convert(pressure, folder, header, netlist, supply, library, max_step="2u", mode=MODES["base"], trim=TRIM_MIDDLE,
+            sensor_base=SENSOR_BASE):
     """Run one conversion and return its code and the extremes of the nodes."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(library, folder / "sar_cosim.so")
     path = folder / "conversion.sp"
-    path.write_text(deck(pressure, header, netlist, max_step, mode, trim))
+    path.write_text(deck(pressure, header, netlist, max_step, mode, trim, sensor_base))
     text = ngspice.run(path, folder / "conversion.log")
     found = ngspice.values(text, BITS + RANGE_BITS + ["valid"] + EXTREMES)
     if codes.code_from_bits([found["valid"]], supply) != 1:
@@ -164,6 +169,36 @@ def main(mode):
     print(f"model_agreement_lsb = {agreement(predicted, results)}")
 
 
+def spread():
+    """The base range with the sensor's base capacitance 60 fF low and high, at trim 1000 and after
+    the host's trim at 0 mmHg: codes at both ends of the window and the codes left beyond them."""
+    mode = MODES["spread"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, supply = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    library = ROOT / "build/cosim/sar_cosim.so"
+    low, high = mode.pressures
+
+    def run(offset, pressure, trim):
+        base = SENSOR_BASE + offset * 1e-15
+        return convert(pressure, folder / f"base{offset:+d}ff_p{pressure}_trim{trim}", header, netlist, supply, library,
+                       mode=mode, trim=trim, sensor_base=base)[0]
+
+    def one_sensor(offset):
+        untrimmed = (run(offset, low, TRIM_MIDDLE), run(offset, high, TRIM_MIDDLE))
+        trim, trials = search_trim(lambda trial: (run(offset, low, trial), {}), mode)
+        return untrimmed, trim, (trials[trim][0], run(offset, high, trim))
+
+    with ThreadPoolExecutor(max_workers=len(SPREAD_FF)) as pool:
+        results = dict(zip(SPREAD_FF, pool.map(one_sensor, SPREAD_FF)))
+    for offset, (untrimmed, trim, trimmed) in results.items():
+        name = f"base{'minus' if offset < 0 else 'plus'}{abs(offset)}ff"
+        for when, (bottom, top) in (("untrimmed", untrimmed), ("trimmed", trimmed)):
+            print(f"{name}_{when}_code_{low}mmhg = {bottom}")
+            print(f"{name}_{when}_code_{high}mmhg = {top}")
+            print(f"{name}_{when}_codes_left = {min(bottom, 1023 - top)}")
+        print(f"{name}_trim = {trim}")
+
+
 def agreement(predicted, simulated):
     """Largest difference between model and transistor codes, in LSB."""
     if len(predicted) != len(simulated) or not simulated:
@@ -174,8 +209,11 @@ def agreement(predicted, simulated):
 if __name__ == "__main__":
     try:
         name = sys.argv[1] if len(sys.argv) > 1 else "base"
-        if name not in MODES:
+        if name == "spread":
+            spread()
+        elif name in MODES:
+            main(MODES[name])
+        else:
             raise ValueError(f"no range called {name}: {', '.join(MODES)}")
-        main(MODES[name])
     except (ngspice.SimulationError, ValueError) as error:
         sys.exit(f"conversion: {error}")
