@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings spread offset-100 flow clean
+.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings spread carries offset-100 flow clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim layout
@@ -41,6 +41,10 @@ crossings: netlist cosim layout
 # the base range with the sensor's base capacitance 60 fF low and high, before and after the trim
 spread: netlist cosim layout
 	signoff sim benches/spread.toml spread --corner ss_cold,ff_hot --out build/spread
+
+# transistor transitions around the carries 255/256 and 511/512 beside the model's, at tt
+carries: netlist cosim layout
+	signoff sim benches/carries.toml carries --corner tt --out build/carries
 
 # the offset over 100 fixed-seed samples, five times CI's
 offset-100: netlist cosim layout

@@ -212,3 +212,18 @@ def test_trim_search_takes_a_real_step_that_differs_from_the_nominal_one():
 @pytest.mark.parametrize("code, expected", [(5000, 0), (-5000, 15)])
 def test_next_trim_stays_within_four_bits(code, expected):
     assert conversion.next_trim(8, code, conversion.MODES["coarse"]) == expected
+
+
+# transitions at the carries
+
+def test_bisection_finds_a_known_transition():
+    from jackdaw import carries
+    found = carries.bisect(lambda pressure: int(pressure * 2), 7, 2.0, 5.0, 30)
+    assert found == pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(3.6, 5.0), (2.0, 3.4)])
+def test_bisection_fails_on_a_bracket_without_the_transition(low, high):
+    from jackdaw import carries
+    with pytest.raises(ValueError):
+        carries.bisect(lambda pressure: int(pressure * 2), 7, low, high, 30)
