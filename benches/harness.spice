@@ -1,10 +1,9 @@
 * converter testbench around cdc_core, shared by the conversion and power benches
-* the including deck sets p_mmhg and defines the model sar_logic (d_cosim)
+* the including deck sets p_mmhg, fsr, trim, release and sensor_base, and defines the model sar_logic (d_cosim)
 * fsr and trim are the host's mode pins; a reset released in the low phase of the clock lets the
 * first conversion take them, where one released in the high phase starts in the reset mode
 .param period={1/1.1k}
 .param edge=10n
-.param fsr=0 trim=8 release=50u sensor_base=1.6p
 
 * supplies and references with their source impedance
 vvdda vdda_s 0 {vdd}

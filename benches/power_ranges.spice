@@ -1,0 +1,18 @@
+power over conversions 2 and 3 at 100 S/s in the range that the row sets
+.include ../spice/cdac.spice
+.include ../spice/cdc_core.spice
+.include sensor.spice
+* fsr comes from the row, and conversion 1 runs in the reset range
+.param p_mmhg=260 trim=8 release=50u sensor_base=1.6p
+.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
+.include harness.spice
+
+* conversion 1 follows reset; 2 and 3 run from 11 to 33 periods
+.control
+set wr_singlescale
+tran 1u 30.1m 0 2u
+* each supply's energy is its charge times the source's own voltage, ahead of the series resistor
+wrdata power.data v(vdda_s) i(vvdda) v(vref_s) i(vvref) v(vcm_s) i(vvcm) v(vddd_s) i(vvddd)
+quit
+.endc
+.end
