@@ -16,9 +16,12 @@ set_load 0.01 [all_outputs]
 set_input_delay [expr {$period / 2}] -clock clk [get_ports comp]
 
 # dac, drive and compen must reach the array by the falling edge, where the comparator
-# evaluates, and code and valid get the same budget. sample falls on the falling edge and
-# must settle a quarter period ahead of the drive swap at the next rising edge.
-set_output_delay -max [expr {$period / 2}] -clock clk [get_ports {dac[*] code[*] valid drive compen}]
+# evaluates, and code and valid get the same budget. core_fsr and core_trim set the
+# sample's levels, so they too must settle before the falling edge that ends it, and range
+# is read with code. sample falls on the falling edge and must settle a quarter period
+# ahead of the drive swap at the next rising edge.
+set_output_delay -max [expr {$period / 2}] -clock clk \
+    [get_ports {dac[*] code[*] range[*] valid drive compen core_fsr[*] core_trim[*]}]
 set_output_delay -max [expr {$period / 4}] -clock clk [get_ports sample]
 set_output_delay -min 0 -clock clk [all_outputs]
 
@@ -28,6 +31,13 @@ set_output_delay -min 0 -clock clk [all_outputs]
 # expects the reset state, and drop its removal check.
 set_max_delay 1000 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# The host writes fsr and trim at any phase, and only the mode registers read them, at the
+# rising edge that starts a sample. They get the same 1 us bound as rst_n, so a write made
+# 1 us ahead of that edge is taken there. A write inside that window or on the edge itself
+# may be taken bit by bit at this sample or the next, which no constraint can rule out.
+set_max_delay 1000 -ignore_clock_latency -from [get_ports {fsr[*] trim[*]}]
+set_false_path -hold -from [get_ports {fsr[*] trim[*]}]
 
 # 5 % derate on cells and nets
 set_timing_derate -early 0.95

@@ -18,6 +18,7 @@ CORNERS = {
 }
 TYPICAL = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 DERATE = 0.05
+BASE_MODE = "mode pins held at fsr = 00 and trim = 1000"
 
 # sta takes activity from cell pins, so the dump reaches one level into the cells
 DUMP = """module activity_dump;
@@ -166,12 +167,14 @@ report_worst_slack -min -digits 3
 
 
 def logic_power(folder):
-    """Power at the typical corner, with the activity of the testbench's conversions."""
+    """Power at the typical corner, with the activity of the testbench's conversions in the base mode."""
     dump = Path(folder) / "activity_dump.v"
     dump.write_text(DUMP)
-    passed, failed, unknowns, output = routed_gate_level(folder, [dump])
+    passed, failed, unknowns, output = routed_gate_level(folder, [dump], ["+base_mode"])
     if failed or unknowns:
         raise BenchError("the routed netlist failed its testbench:\n" + output[-2000:])
+    if BASE_MODE not in output:
+        raise BenchError("the activity run did not hold the mode pins at the base mode")
     vcd = Path(folder) / "activity.vcd"
     if not vcd.is_file():
         raise BenchError("the activity run wrote no VCD")

@@ -39,14 +39,14 @@ def figure(output, name):
     return int(found[0])
 
 
-def run_bench(folder, sources, defines=()):
+def run_bench(folder, sources, defines=(), plusargs=()):
     """Build and run the testbench; returns (passed, failed, reset unknowns) and the output."""
     require("iverilog", "vvp")
     image = Path(folder) / "sar_logic_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), *map(str, sources)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError("iverilog failed:\n" + build.stdout + build.stderr)
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True, timeout=600)
     output = run.stdout + run.stderr
     summary = SUMMARY.findall(output)
     if len(summary) != 1:
@@ -91,11 +91,11 @@ def gate_level(folder):
     return run_bench(folder, [BENCH, netlist, *MODELS], GATE_DEFINES)
 
 
-def routed_gate_level(folder, extra=()):
+def routed_gate_level(folder, extra=(), plusargs=()):
     # The flow leaves its tap, fill and decap cells out of this netlist. The kit models them
     # as empty modules without ports, so a netlist that keeps them compiles as well.
     netlist = built(f"results/{ROUTED}/6_final.v")
-    return run_bench(folder, [BENCH, netlist, *extra, *MODELS], GATE_DEFINES)
+    return run_bench(folder, [BENCH, netlist, *extra, *MODELS], GATE_DEFINES, plusargs)
 
 
 def main():

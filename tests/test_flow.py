@@ -131,6 +131,12 @@ def test_power_total_must_add_up():
         flow.power_nw(case("sta_power.log").replace("3.7675e-09 100.0%", "3.7675e-08 100.0%"))
 
 
+def test_power_run_must_hold_the_base_mode(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "routed_gate_level", lambda *args: (1200, 0, 0, "1200 passed, 0 failed\n"))
+    with pytest.raises(BenchError, match="base mode"):
+        flow.logic_power(tmp_path)
+
+
 def test_missing_activity_report_fails():
     with pytest.raises(BenchError):
         flow.unannotated_activity(case("sta_slow.log"))

@@ -1,3 +1,9 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
 from jackdaw import logic
 
 
@@ -17,3 +23,27 @@ def test_gate_level(tmp_path):
 
 def test_routed_gate_level(tmp_path):
     assert_clean(logic.routed_gate_level(tmp_path))
+
+
+def test_base_mode_holds_the_mode_pins(tmp_path):
+    result = logic.run_bench(tmp_path, [logic.BENCH, logic.RTL], plusargs=["+base_mode"])
+    assert_clean(result)
+    assert "mode pins held at fsr = 00 and trim = 1000" in result[3]
+    assert "fsr taken" not in result[3]
+
+
+def test_every_mode_is_taken(tmp_path):
+    output = logic.run_bench(tmp_path, [logic.BENCH, logic.RTL])[3]
+    taken = re.search(r"fsr taken at a sample start: 00 (\d+), 01 (\d+), 10 (\d+), 11 (\d+) times", output)
+    assert taken and all(int(count) > 0 for count in taken.groups()), output
+
+
+@pytest.mark.parametrize("fault", ["sample_release_on_rising_edge", "mode_pins_to_core"])
+def test_planted_faults_fail_the_bench(tmp_path, fault):
+    copy = tmp_path / "rtl/sar_logic.sv"
+    copy.parent.mkdir()
+    shutil.copy(logic.RTL, copy)
+    patch = (logic.ROOT / f"tests/faults/{fault}.patch").read_text()
+    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=tmp_path, check=True)
+    passed, failed, unknowns, output = logic.run_bench(tmp_path, [logic.BENCH, copy])
+    assert failed > 0 and unknowns == 0, output
