@@ -12,37 +12,37 @@ droop of the floating nodes over 10 ms and 100 ms holds, drawn T-switch array be
 * the comparator is held in precharge with its output latch cleared, so its input gates load x and z as between decisions
 vsupply supply 0 {vdd}
 rvdda supply vdda 10
-xt_lo t_lo_x t_lo_z t_lo_b9 t_lo_b8 t_lo_b7 t_lo_b6 t_lo_b5 t_lo_b4 t_lo_b3 t_lo_b2 t_lo_b1 t_lo_b0 t_lo_drvs t_lo_drvr t_lo_vcm t_lo_sample t_lo_sampleb 0 cdac
+xt_lo t_lo_x t_lo_z t_lo_b9 t_lo_b8 t_lo_b7 t_lo_b6 t_lo_b5 t_lo_b4 t_lo_b3 t_lo_b2 t_lo_b1 t_lo_b0 t_lo_drvs t_lo_drvr 0 0 0 0 t_lo_vcm t_lo_sample t_lo_sampleb 0 cdac
 xt_lo_fixture t_lo_x t_lo_drvs t_lo_drvr t_lo_vcm t_lo_sample t_lo_sampleb t_lo_b9 t_lo_b8 t_lo_b7 t_lo_b6 t_lo_b5 t_lo_b4 t_lo_b3 t_lo_b2 t_lo_b1 t_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
 xt_lo_comparator t_lo_x t_lo_z 0 0 t_lo_out vdda 0 comparator
 ct_lo_out t_lo_out 0 2f
-xs_lo s_lo_x s_lo_z s_lo_b9 s_lo_b8 s_lo_b7 s_lo_b6 s_lo_b5 s_lo_b4 s_lo_b3 s_lo_b2 s_lo_b1 s_lo_b0 s_lo_drvs s_lo_drvr s_lo_vcm s_lo_sample s_lo_sampleb 0 cdac_schematic
+xs_lo s_lo_x s_lo_z s_lo_b9 s_lo_b8 s_lo_b7 s_lo_b6 s_lo_b5 s_lo_b4 s_lo_b3 s_lo_b2 s_lo_b1 s_lo_b0 s_lo_drvs s_lo_drvr 0 0 0 0 s_lo_vcm s_lo_sample s_lo_sampleb 0 cdac_schematic
 xs_lo_fixture s_lo_x s_lo_drvs s_lo_drvr s_lo_vcm s_lo_sample s_lo_sampleb s_lo_b9 s_lo_b8 s_lo_b7 s_lo_b6 s_lo_b5 s_lo_b4 s_lo_b3 s_lo_b2 s_lo_b1 s_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
 xs_lo_comparator s_lo_x s_lo_z 0 0 s_lo_out vdda 0 comparator
 cs_lo_out s_lo_out 0 2f
-xplain_lo plain_lo_x plain_lo_z plain_lo_b9 plain_lo_b8 plain_lo_b7 plain_lo_b6 plain_lo_b5 plain_lo_b4 plain_lo_b3 plain_lo_b2 plain_lo_b1 plain_lo_b0 plain_lo_drvs plain_lo_drvr plain_lo_vcm plain_lo_sample plain_lo_sampleb 0 cdac_plain
+xplain_lo plain_lo_x plain_lo_z plain_lo_b9 plain_lo_b8 plain_lo_b7 plain_lo_b6 plain_lo_b5 plain_lo_b4 plain_lo_b3 plain_lo_b2 plain_lo_b1 plain_lo_b0 plain_lo_drvs plain_lo_drvr 0 0 0 0 plain_lo_vcm plain_lo_sample plain_lo_sampleb 0 cdac_plain
 xplain_lo_fixture plain_lo_x plain_lo_drvs plain_lo_drvr plain_lo_vcm plain_lo_sample plain_lo_sampleb plain_lo_b9 plain_lo_b8 plain_lo_b7 plain_lo_b6 plain_lo_b5 plain_lo_b4 plain_lo_b3 plain_lo_b2 plain_lo_b1 plain_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
 xplain_lo_comparator plain_lo_x plain_lo_z 0 0 plain_lo_out vdda 0 comparator
 cplain_lo_out plain_lo_out 0 2f
-xt_hi t_hi_x t_hi_z t_hi_b9 t_hi_b8 t_hi_b7 t_hi_b6 t_hi_b5 t_hi_b4 t_hi_b3 t_hi_b2 t_hi_b1 t_hi_b0 t_hi_drvs t_hi_drvr t_hi_vcm t_hi_sample t_hi_sampleb 0 cdac
+xt_hi t_hi_x t_hi_z t_hi_b9 t_hi_b8 t_hi_b7 t_hi_b6 t_hi_b5 t_hi_b4 t_hi_b3 t_hi_b2 t_hi_b1 t_hi_b0 t_hi_drvs t_hi_drvr 0 0 0 0 t_hi_vcm t_hi_sample t_hi_sampleb 0 cdac
 xt_hi_fixture t_hi_x t_hi_drvs t_hi_drvr t_hi_vcm t_hi_sample t_hi_sampleb t_hi_b9 t_hi_b8 t_hi_b7 t_hi_b6 t_hi_b5 t_hi_b4 t_hi_b3 t_hi_b2 t_hi_b1 t_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
 xt_hi_comparator t_hi_x t_hi_z 0 0 t_hi_out vdda 0 comparator
 ct_hi_out t_hi_out 0 2f
-xs_hi s_hi_x s_hi_z s_hi_b9 s_hi_b8 s_hi_b7 s_hi_b6 s_hi_b5 s_hi_b4 s_hi_b3 s_hi_b2 s_hi_b1 s_hi_b0 s_hi_drvs s_hi_drvr s_hi_vcm s_hi_sample s_hi_sampleb 0 cdac_schematic
+xs_hi s_hi_x s_hi_z s_hi_b9 s_hi_b8 s_hi_b7 s_hi_b6 s_hi_b5 s_hi_b4 s_hi_b3 s_hi_b2 s_hi_b1 s_hi_b0 s_hi_drvs s_hi_drvr 0 0 0 0 s_hi_vcm s_hi_sample s_hi_sampleb 0 cdac_schematic
 xs_hi_fixture s_hi_x s_hi_drvs s_hi_drvr s_hi_vcm s_hi_sample s_hi_sampleb s_hi_b9 s_hi_b8 s_hi_b7 s_hi_b6 s_hi_b5 s_hi_b4 s_hi_b3 s_hi_b2 s_hi_b1 s_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
 xs_hi_comparator s_hi_x s_hi_z 0 0 s_hi_out vdda 0 comparator
 cs_hi_out s_hi_out 0 2f
-xplain_hi plain_hi_x plain_hi_z plain_hi_b9 plain_hi_b8 plain_hi_b7 plain_hi_b6 plain_hi_b5 plain_hi_b4 plain_hi_b3 plain_hi_b2 plain_hi_b1 plain_hi_b0 plain_hi_drvs plain_hi_drvr plain_hi_vcm plain_hi_sample plain_hi_sampleb 0 cdac_plain
+xplain_hi plain_hi_x plain_hi_z plain_hi_b9 plain_hi_b8 plain_hi_b7 plain_hi_b6 plain_hi_b5 plain_hi_b4 plain_hi_b3 plain_hi_b2 plain_hi_b1 plain_hi_b0 plain_hi_drvs plain_hi_drvr 0 0 0 0 plain_hi_vcm plain_hi_sample plain_hi_sampleb 0 cdac_plain
 xplain_hi_fixture plain_hi_x plain_hi_drvs plain_hi_drvr plain_hi_vcm plain_hi_sample plain_hi_sampleb plain_hi_b9 plain_hi_b8 plain_hi_b7 plain_hi_b6 plain_hi_b5 plain_hi_b4 plain_hi_b3 plain_hi_b2 plain_hi_b1 plain_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
@@ -68,7 +68,7 @@ foreach copy s plain
   end
 end
 
-tran 10u 101.1m 0 20u
+tran 10u 101.2m 0 20u
 
 * drift of each node since the start of hold
 let hold = mean(time lt 919.99u) * length(time)
@@ -94,12 +94,15 @@ set wr_singlescale
 wrdata droop_traces.txt v(t_lo_x) v(t_lo_z) v(t_hi_x) v(t_hi_z) v(s_lo_x) v(s_lo_z) v(s_hi_x) v(s_hi_z)
 + v(plain_lo_x) v(plain_lo_z) v(plain_hi_x) v(plain_hi_z)
 
-* step of x and y of the drawn array when the bit 0 plate rises
+* steps of x and y of the drawn array as the bit 0 plate rises to vcm, one LSB of the fine range,
+* and on to vref, one LSB of the base range
 let before = mean(time lt 100.99m) * length(time)
 let rise = v(t_lo_x) - v(t_lo_x)[before]
-meas tran lsb_x find rise at=101.05m
+meas tran lsb_x_fine find rise at=101.05m
+meas tran lsb_x find rise at=101.15m
 let rise = v(xt_lo.y) - v(xt_lo.y)[before]
-meas tran lsb_y find rise at=101.05m
+meas tran lsb_y_fine find rise at=101.05m
+meas tran lsb_y find rise at=101.15m
 
 * currents into each node at the start of hold
 foreach copy s plain

@@ -1,7 +1,7 @@
 * stimulus and bench impedances of the droop testbenches
 
-* sample until 455 us, swap at 909 us, hold from 920 us, step bit 0 at 101 ms
-.param tsample=455u tswap=909u thold=920u tedge=10n tstep=101m
+* sample until 455 us, swap at 909 us, hold from 920 us, step bit 0 to vcm at 101 ms and on to vref at 101.1 ms
+.param tsample=455u tswap=909u thold=920u tedge=10n tstep=101m tfull=101.1m
 
 * sensor at 520 mmHg
 .subckt hold_fixture x drvs drvr vcm sample sampleb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
@@ -41,4 +41,4 @@ vreturn returnsource 0 pwl(0 {vref} {tswap} {vref} {tswap+tedge} 0)
 * bits 9, 7 and 6 cancel the 520 mmHg charge at tt and leave x within 0.15 V of vcm at every corner
 vfall fallsource 0 pwl(0 {vref} {tswap} {vref} {tswap+tedge} 0)
 vrise risesource 0 pwl(0 0 {tswap} 0 {tswap+tedge} {vref})
-vbit0 bit0source 0 pwl(0 {vref} {tswap} {vref} {tswap+tedge} 0 {tstep} 0 {tstep+tedge} {vref})
+vbit0 bit0source 0 pwl(0 {vref} {tswap} {vref} {tswap+tedge} 0 {tstep} 0 {tstep+tedge} {vcm} {tfull} {vcm} {tfull+tedge} {vref})

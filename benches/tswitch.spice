@@ -52,7 +52,7 @@ rmsb msbsource msb 1k
 rplate refsource plates 1k
 rdrive 0 drvs 1k
 rreturn refsource drvr 1k
-xarray settle y z msb plates plates plates plates 0 plates plates plates plates drvs drvr 0 cap_array
+xarray settle y z msb plates plates plates plates 0 plates plates plates plates drvs drvr 0 0 0 0 0 cap_array
 xsettle settle vcmsettle vcmsettle sample sampleb 0 tswitch
 xswitchy y vcmsettle vcmsettle sample sampleb 0 tswitch
 xswitchz z vcmsettle vcmsettle sample sampleb 0 tswitch

@@ -28,6 +28,7 @@ DRAWN = [
 GROUPS = [
     (("b9", "b8", "b7", "b6", "b5"), "MSB bits on X", "#2f6fd0"),
     (("cr", "coff", "cofftrim"), "Cr and Coff on X", "#8fb8f0"),
+    (("t2", "t1", "t0", "tn"), "trim units on X", "#b71c1c"),
     (("b4", "b3", "b2", "b1", "b0"), "LSB bits on Y", "#2f9f4f"),
     (("ca",), "bridge Ca", "#e08a20"),
     (("cye", "cyetrim", "cterm"), "Cye and terminating unit on Y", "#9fd8a8"),
@@ -35,7 +36,8 @@ GROUPS = [
     (("dummy",), "dummy, tied to vss", "#303030"),
 ]
 
-SHADES = {"b9": 0, "b8": 1, "b7": 2, "b6": 3, "b5": 4, "b4": 0, "b3": 1, "b2": 2, "b1": 3, "b0": 4}
+SHADES = {"b9": 0, "b8": 1, "b7": 2, "b6": 3, "b5": 4, "b4": 0, "b3": 1, "b2": 2, "b1": 3, "b0": 4,
+          "t2": 0, "t1": 1, "t0": 2, "tn": 3}
 
 
 def placement():

@@ -2,7 +2,9 @@
 
 A node's droop is its drift over the hold divided by its own step when the LSB toggles.
 Z has no step of its own: it moves the comparator threshold, so it is divided by the step at X,
-and so is the difference X - Z that the comparator sees.
+and so is the difference X - Z that the comparator sees. In the fine range the DAC's plates swing
+to VCM instead of VREF, so the same drift is divided by the steps that the LSB plate gives
+when it rises to VCM.
 """
 
 import os
@@ -17,20 +19,21 @@ NODES = ("x", "y", "z")
 DIFFERENCE = "xz"
 HOLDS = ("10ms", "100ms")
 STEP_OF = {"x": "lsb_x", "y": "lsb_y", "z": "lsb_x", DIFFERENCE: "lsb_x"}
+STEP_OF_FINE = {"x": "lsb_x_fine", "y": "lsb_y_fine", "z": "lsb_x_fine", DIFFERENCE: "lsb_x_fine"}
 
 
 def names(copies=COPIES):
     drifts = [f"dv_{copy}_{case}_{node}_{hold}" for copy in copies for case in CASES for node in STEP_OF for hold in HOLDS]
-    return drifts + sorted(set(STEP_OF.values()))
+    return drifts + sorted(set(STEP_OF.values()) | set(STEP_OF_FINE.values()))
 
 
-def droops(found, copies=COPIES):
-    """Droop in LSB for every copy, case, node and hold time."""
-    for step in set(STEP_OF.values()):
+def droops(found, copies=COPIES, steps=STEP_OF):
+    """Droop in LSB for every copy, case, node and hold time, each drift over the step that steps names."""
+    for step in set(steps.values()):
         if found[step] <= 0:
             raise ValueError(f"{step} = {found[step]:.3g} V: the LSB step must be positive")
-    return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[STEP_OF[node]]
-            for copy in copies for case in CASES for node in STEP_OF for hold in HOLDS}
+    return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[steps[node]]
+            for copy in copies for case in CASES for node in steps for hold in HOLDS}
 
 
 def worst(table, copy, hold, nodes=NODES):
@@ -47,9 +50,14 @@ def main(copies):
         raise ValueError(f"unknown copies {', '.join(sorted(unknown))}")
     text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
     ngspice.check(text, "droop run")
-    table = droops(ngspice.values(text, names(copies)), copies)
+    found = ngspice.values(text, names(copies))
+    table = droops(found, copies)
+    fine = droops(found, copies, STEP_OF_FINE)
     for (copy, case, node, hold), value in sorted(table.items()):
         print(f"droop_{copy}_{case}_{node}_{hold}_lsb = {value:.4f}")
+    for (copy, case, node, hold), value in sorted(fine.items()):
+        if copy == "t" and hold == "10ms":
+            print(f"droop_fine_{case}_{node}_lsb = {value:.4f}")
     for figure, copy, hold, nodes in (("droop_lsb", "t", "10ms", NODES), ("droop_100ms_lsb", "t", "100ms", NODES),
                                       ("droop_schematic_lsb", "s", "10ms", NODES),
                                       ("droop_plain_lsb", "plain", "10ms", NODES),
@@ -60,6 +68,10 @@ def main(copies):
         value, (_, case, node, _) = worst(table, copy, hold, nodes)
         print(f"{figure} = {value:.4f}")
         print(f"{figure} is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
+    if "t" in copies:
+        value, (_, case, node, _) = worst(fine, "t", "10ms")
+        print(f"droop_fine_lsb = {value:.4f}")
+        print(f"droop_fine_lsb is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
 
 
 if __name__ == "__main__":

@@ -236,7 +236,11 @@ BLOCKS = """* model parameters: the array's weights, its nodes' leakage and the 
 
 * array on its loads, the sensor at 0 mmHg and the comparator precharged on x and z
 * x and z are held at vcm, so the charge that a plate pushes through them is its weight
-xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample sampleb 0 cdac
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr t2 t1 t0 tn vcm sample sampleb 0 cdac
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vtn tn 0 0
 xsensor x drvs 0 sensor p_mmhg=0
 xcomp x z strobe rst_n out vdda 0 comparator
 vx x 0 dc {{vcm}} ac 0

@@ -69,26 +69,38 @@ set columns 16
 set gap [expr {$pitch_y / 2.0}]
 
 # rows from the bottom: a dummy row, CZ, the X side, the Y side, a dummy row
-set row_of_region(z) {1 2 3 4 5 6}
-set row_of_region(x) {7 8 9 10}
-set row_of_region(y) {11 12 13 14}
-set dummy_rows {0 15}
+set row_of_region(z) {1 2 3 4 5 6 7 8}
+set row_of_region(x) {9 10 11 12 13}
+set row_of_region(y) {14 15 16 17}
+set top_row 18
+set dummy_rows [list 0 $top_row]
 
 proc column_x {column} { global pitch_x; return [expr {$column * $pitch_x}] }
 proc row_y {row} { global pitch_y; return [expr {$row * $pitch_y}] }
 
 # bottom-plate tracks on metal2 under each row
-set track_pitch 0.6
-set tracks(x) {b9 b8 b7 b6 b5 drvr drvs vss}
+# the X rows carry twelve tracks at the closest pitch that keeps a via's metal2 clear of the next
+# track; drvs sits near the middle, where the smaller Coff trim plate still reaches it
+set tracks(x) {b9 b8 b7 b6 b5 drvs drvr t2 t1 t0 tn vss}
 set tracks(y) {x b4 b3 b2 b1 b0 vss}
 set tracks(z) {vss}
 set tracks(dummy) {vss}
+set track_pitch(x) 0.5
+set track_pitch(y) 0.6
+set track_pitch(z) 0.6
+set track_pitch(dummy) 0.6
 
 proc track_y {row region net} {
     global tracks track_pitch
     set index [lsearch -exact $tracks($region) $net]
     set count [llength $tracks($region)]
-    return [expr {[row_y $row] + ($index - ($count - 1) / 2.0) * $track_pitch}]
+    return [expr {[row_y $row] + ($index - ($count - 1) / 2.0) * $track_pitch($region)}]
+}
+
+# half height of the metal1 shield under a row's tracks
+proc shield_half {region} {
+    global tracks track_pitch
+    return [expr {max(2.6, ([llength $tracks($region)] - 1) / 2.0 * $track_pitch($region) + 0.35)}]
 }
 
 # common-centroid assignment
@@ -193,13 +205,18 @@ set plates(cterm) {y vss}
 set plates(ca) {y x}
 set plates(cye) {y vss}
 set plates(cyetrim) {y vss}
+set plates(t2) {x t2}
+set plates(t1) {x t1}
+set plates(t0) {x t0}
+set plates(tn) {x tn}
 set plates(cz) {z vss}
 set plates(dummy) {vss vss}
 
-# X side: 61 units and three dummies in 64 slots
+# X side: 69 units and eleven dummies in 80 slots; the single units pair up with each other
+# next to the centre, and the dummies take the corners
 set placement [centroid $row_of_region(x) $columns \
-    {b9 8 b8 4 b7 2 b6 1 cr 12 coff 2} \
-    {{b5 cr} {} {dummy dummy cofftrim dummy}} {}]
+    {b9 8 b8 4 b7 2 b6 1 cr 12 coff 2 t2 2 t1 1} \
+    {{b5 cr t0 tn} {} {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy cofftrim dummy}} {}]
 
 # Y side: 62 units and two dummies; the bridge sits at the X end of the lowest Y row, so its bottom plate route to the
 # X spine never runs under a Y plate, and a Cye unit beside it keeps every switched bottom plate off x
@@ -276,14 +293,15 @@ set shield_right -13.5
 # tracks, and the grounded metal1 shield under them
 set bus_left 141.5
 set bus_pitch 1.8
-set buses {vss drvr drvs b9 b8 b7 b6 b5 b4 b3 b2 b1 b0}
+set buses {vss drvr drvs t2 t1 t0 tn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0}
 foreach net $buses { set bus_x($net) [expr {$bus_left + [lsearch $buses $net] * $bus_pitch}] }
 set bus_right [expr {$bus_x(b0) + 1.0}]
 
-for {set row 0} {$row <= 15} {incr row} {
+for {set row 0} {$row <= $top_row} {incr row} {
     set region [region_of $row]
     set cy [row_y $row]
-    rect metal1 $shield_left [expr {$cy - 2.6}] [expr {$bus_left - 0.7}] [expr {$cy + 2.6}]
+    set half [shield_half $region]
+    rect metal1 $shield_left [expr {$cy - $half}] [expr {$bus_left - 0.7}] [expr {$cy + $half}]
     foreach net $tracks($region) {
         if {$net eq "x"} {
             if {$row != [lindex $row_of_region(y) 0]} continue
@@ -306,7 +324,7 @@ for {set row 0} {$row <= 15} {incr row} {
         }
     }
 }
-rect metal1 [expr {$bus_left - 0.7}] [expr {[row_y 0] - 2.6}] $bus_right [expr {[row_y 15] + 2.6}]
+rect metal1 [expr {$bus_left - 0.7}] [expr {[row_y 0] - 2.6}] $bus_right [expr {[row_y $top_row] + 2.6}]
 
 # bottom-plate buses on metal3, beside the array away from every top-plate route
 foreach net $buses {
@@ -316,11 +334,11 @@ foreach net $buses {
 }
 
 # grounded metal3 shield in every gap between rows and under the spines
-for {set row 0} {$row < 15} {incr row} {
+for {set row 0} {$row < $top_row} {incr row} {
     set gy [expr {[row_y $row] + $gap}]
     rect metal3 $shield_left [expr {$gy - 1.4}] [expr {$bus_x(vss) + 1.0}] [expr {$gy + 1.4}]
 }
-rect metal3 $shield_left [expr {[row_y 0] + $gap - 1.4}] $shield_right [expr {[row_y 14] + $gap + 1.4}]
+rect metal3 $shield_left [expr {[row_y 0] + $gap - 1.4}] $shield_right [expr {[row_y [expr {$top_row - 1}]] + $gap + 1.4}]
 
 # grounded metal4 strip between the X and the Y rows
 set guard_y [expr {[row_y [lindex $row_of_region(x) end]] + $gap}]
@@ -362,9 +380,9 @@ foreach region {z x y} {
 set control_x(vcm) -31.0
 set control_x(sample) -29.0
 set control_x(sampleb) -27.0
-set switch_row(z) 3
-set switch_row(x) 8
-set switch_row(y) 13
+set switch_row(z) 4
+set switch_row(x) 11
+set switch_row(y) 16
 set xs -23.0
 
 foreach region {z x y} {

@@ -32,7 +32,8 @@ xstrobe clk_i compen_i vss vss vddd vddd strobe sky130_fd_sc_hd__and2b_1
 
 xdrive drive_i drvs drvr vref vdda vss drive_switch
 xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vss dac_driver
-xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample_i sampleb_i vss cdac
+xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr t2 t1 t0 tn vcm sample_i sampleb_i vss cdac
+xtrim tr3 tr2 tr1 tr0 drvs drvr t2 t1 t0 tn vref vdda vss trim_driver
 xcomp x z strobe rst_i comp_i vdda vss comparator
 
 * reference decoupling, mim over the drivers

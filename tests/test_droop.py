@@ -5,7 +5,7 @@ from jackdaw import droop
 
 def found(value=1e-5, **changes):
     values = {name: value for name in droop.names()}
-    values.update(lsb_x=2e-4, lsb_y=1e-2)
+    values.update(lsb_x=2e-4, lsb_y=1e-2, lsb_x_fine=1e-4, lsb_y_fine=5e-3)
     values.update(changes)
     return values
 
@@ -45,7 +45,7 @@ def test_difference_is_kept_out_of_the_node_figure():
 
 def test_one_copy_is_read_alone():
     values = {name: 1e-5 for name in droop.names(("t",))}
-    values.update(lsb_x=2e-4, lsb_y=1e-2)
+    values.update(lsb_x=2e-4, lsb_y=1e-2, lsb_x_fine=1e-4, lsb_y_fine=5e-3)
     assert not any(name.startswith(("dv_s_", "dv_plain_")) for name in values)
     table = droop.droops(values, ("t",))
     assert {key[0] for key in table} == {"t"}
@@ -56,3 +56,39 @@ def test_unknown_copy_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("")
     with pytest.raises(ValueError):
         droop.main(["t", "nocopy"])
+
+
+def test_fine_range_divides_by_the_steps_to_vcm():
+    values = found(dv_t_lo_x_10ms=-4e-5, dv_t_hi_y_10ms=1e-3, dv_t_lo_z_10ms=3e-5, lsb_x_fine=0.8e-4, lsb_y_fine=4e-3)
+    fine = droop.droops(values, steps=droop.STEP_OF_FINE)
+    assert fine["t", "lo", "x", "10ms"] == pytest.approx(0.5)
+    assert fine["t", "hi", "y", "10ms"] == pytest.approx(0.25)
+    assert fine["t", "lo", "z", "10ms"] == pytest.approx(0.375)
+    base = droop.droops(values)
+    assert base["t", "lo", "x", "10ms"] == pytest.approx(0.2)
+    assert droop.worst(fine, "t", "10ms") == (pytest.approx(0.5), ("t", "lo", "x", "10ms"))
+
+
+def test_fine_step_of_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        droop.droops(found(lsb_y_fine=-5e-3), steps=droop.STEP_OF_FINE)
+
+
+def test_main_prints_the_fine_figure(tmp_path, monkeypatch, capsys):
+    values = found(dv_t_hi_z_10ms=-6e-5, dv_t_lo_x_10ms=2e-5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    droop.main(list(droop.COPIES))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["droop_fine_lsb"]) == pytest.approx(0.6)
+    assert float(printed["droop_fine_hi_z_lsb"]) == pytest.approx(0.6)
+    assert float(printed["droop_lsb"]) == pytest.approx(0.3)
+
+
+def test_missing_fine_step_fails(tmp_path, monkeypatch):
+    values = found()
+    del values["lsb_y_fine"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    with pytest.raises(droop.ngspice.SimulationError):
+        droop.main(list(droop.COPIES))

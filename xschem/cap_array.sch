@@ -19,7 +19,11 @@ C {ipin.sym} -300 20 0 0 {name=p12 lab=b1}
 C {ipin.sym} -300 40 0 0 {name=p13 lab=b0}
 C {ipin.sym} -300 60 0 0 {name=p14 lab=drvs}
 C {ipin.sym} -300 80 0 0 {name=p15 lab=drvr}
-C {iopin.sym} -300 100 0 0 {name=p16 lab=vss}
+C {ipin.sym} -300 100 0 0 {name=p17 lab=t2}
+C {ipin.sym} -300 120 0 0 {name=p18 lab=t1}
+C {ipin.sym} -300 140 0 0 {name=p19 lab=t0}
+C {ipin.sym} -300 160 0 0 {name=p20 lab=tn}
+C {iopin.sym} -300 180 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C9[15:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 N 0 -30 0 -120 {lab=x}
 N 0 30 0 120 {lab=b9}
@@ -111,10 +115,33 @@ Magic's 3.5 fF contact coupling inside each unit is kept: it sits on every unit 
 and leaving it out would move the ratio by 0.2 % (0.06 LSB).} 2700 180 0 0 0.2 0.2 {}
 N 1340 -120 2680 -120 {lab=y}
 C {lab_pin.sym} 2680 -120 0 0 {name=l16 lab=y}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 0 0 0 {name=Cz[95:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 0 0 0 {name=Cz[127:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 N 2940 -30 2940 -120 {lab=z}
 N 2940 30 2940 120 {lab=vss}
-T {cz, 96 units, near the capacitance of x so the comparator kick stays common mode} 2960 -10 0 0 0.2 0.2 {}
+T {cz, 128 units, near the capacitance of x so the comparator kick stays common mode,
+and large enough that z droops under half an LSB of the fine range} 2960 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2940 -120 0 0 {name=l17 lab=z}
 N 2360 120 2940 120 {lab=vss}
 C {lab_pin.sym} 2940 120 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Ct2[3:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+N 0 370 0 280 {lab=x}
+N 0 430 0 520 {lab=t2}
+T {trim, 4 units} 20 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 520 0 1 {name=l19 lab=t2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=Ct1[1:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+N 160 370 160 280 {lab=x}
+N 160 430 160 520 {lab=t1}
+T {trim, 2 units} 180 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 160 520 0 1 {name=l20 lab=t1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 400 0 0 {name=Ct0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+N 320 370 320 280 {lab=x}
+N 320 430 320 520 {lab=t0}
+T {trim, 1 unit} 340 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 520 0 1 {name=l21 lab=t0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 400 0 0 {name=Ctn model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+N 480 370 480 280 {lab=x}
+N 480 430 480 520 {lab=tn}
+T {trim, 1 unit, negative steps only} 500 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 520 0 1 {name=l22 lab=tn}
+N 0 280 480 280 {lab=x}
+C {lab_pin.sym} 0 280 0 0 {name=l23 lab=x}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -20 -100 160 {}
-L 4 100 -20 100 160 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -20 -100 240 {}
+L 4 100 -20 100 240 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=x dir=inout}
 L 4 -120 0 -100 0 {}
 T {x} -95 -6 0 0 0.2 0.2 {}
@@ -56,8 +56,20 @@ T {drvs} 95 94 0 1 0.2 0.2 {}
 B 5 117.5 117.5 122.5 122.5 {name=drvr dir=in}
 L 4 120 120 100 120 {}
 T {drvr} 95 114 0 1 0.2 0.2 {}
-B 5 117.5 137.5 122.5 142.5 {name=vss dir=inout}
+B 5 117.5 137.5 122.5 142.5 {name=t2 dir=in}
 L 4 120 140 100 140 {}
-T {vss} 95 134 0 1 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.25 0.25 {}
+T {t2} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=t1 dir=in}
+L 4 120 160 100 160 {}
+T {t1} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=t0 dir=in}
+L 4 120 180 100 180 {}
+T {t0} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=tn dir=in}
+L 4 120 200 100 200 {}
+T {tn} 95 194 0 1 0.2 0.2 {}
+B 5 117.5 217.5 122.5 222.5 {name=vss dir=inout}
+L 4 120 220 100 220 {}
+T {vss} 95 214 0 1 0.2 0.2 {}
+T {@symname} -60 245 0 0 0.25 0.25 {}
 T {@name} -100 -35 0 0 0.2 0.2 {}
