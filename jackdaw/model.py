@@ -291,10 +291,6 @@ BLOCKS = """* model parameters: the array's weights, its nodes' leakage and the 
 * array on its loads, the sensor at 0 mmHg and the comparator precharged on x and z
 * x and z are held at vcm, so the charge that a plate pushes through them is its weight
 xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr t2 t1 t0 tn vcm sample sampleb 0 cdac
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vtn tn 0 0
 xsensor x drvs 0 sensor p_mmhg=0
 xcomp x z strobe rst_n out vdda 0 comparator
 vx x 0 dc {{vcm}} ac 0
@@ -370,7 +366,9 @@ PLATE_SOURCE = "v{plate} {plate} 0 dc {level} ac 0"
 
 def blocks_deck(header, netlist, vdd):
     # the plates of a trial after the swap: they are linear, so any level serves
-    plates = "\n".join(PLATE_SOURCE.format(plate=plate, level="{vref}" if plate != "drvr" else "0") for plate in PLATES)
+    # the trim plates sit on ground, as at trim = 1000
+    plates = "\n".join(PLATE_SOURCE.format(plate=plate, level="0" if plate == "drvr" or plate in TRIM_PLATES else "{vref}")
+                        for plate in PLATES)
     return BLOCKS.format(header=header, netlist=netlist, root=ROOT, plates=plates, plate_names=" ".join(PLATES),
                          vdd=vdd, sweep_step=vdd / 18, temperatures=" ".join(map(str, TEMPERATURES)))
 
