@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LEAVES := tswitch cap_array dac_driver drive_switch comparator
+LEAVES := tswitch cap_array dac_driver drive_switch comparator range_switch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml

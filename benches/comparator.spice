@@ -1,4 +1,4 @@
-comparator on the converter's loads: kick at 10 ns, decisions at +-2 LSB, output hold, delay, energy
+comparator on the converter's loads, base and fine range: kick at 10 ns, decisions at +-2 LSB, output hold, delay, energy
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6
 * gear and a tight reltol are needed, because with the defaults ngspice flips the output latch
 * spuriously on a long time step with no input moving
@@ -84,13 +84,22 @@ x0mmhg clk_s rst_s sample_s drive_s compen_s dac2_s dac1_s copy p_mmhg=0
 x520mmhg clk_s rst_s sample_s drive_s compen_s dac2_s dac1_s copy p_mmhg=520
 + bit9=1 bit8=0 bit7=1 bit6=1 bit5=1 bit4=0 bit3=0 bit0=1
 
+* the same two in the fine range, where the plates step by vcm, so the inputs are +-2 LSB of that range
+x0mmhg_fine clk_s rst_s sample_s drive_s compen_s dac2_s dac1_s copy p_mmhg=0 fine=1
++ bit9=0 bit8=0 bit7=1 bit6=0 bit5=1 bit4=0 bit3=0 bit0=1
+x520mmhg_fine clk_s rst_s sample_s drive_s compen_s dac2_s dac1_s copy p_mmhg=520 fine=1
++ bit9=1 bit8=0 bit7=1 bit6=1 bit5=1 bit4=0 bit3=0 bit0=1
+
 * reference level for the output, not part of the circuit
 vthreshold threshold 0 {vdd/2}
 
 .save v(x0mmhg.x) v(x0mmhg.xcore.z) v(x0mmhg.xcore.strobe) v(x0mmhg.comp) v(x0mmhg.vref) v(x0mmhg.vcm) i(v.x0mmhg.vvdda)
 + v(x520mmhg.x) v(x520mmhg.xcore.z) v(x520mmhg.xcore.strobe) v(x520mmhg.comp) v(x520mmhg.vref) v(x520mmhg.vcm) i(v.x520mmhg.vvdda)
++ v(x0mmhg_fine.x) v(x0mmhg_fine.xcore.z) v(x0mmhg_fine.xcore.strobe) v(x0mmhg_fine.comp) v(x0mmhg_fine.vref) v(x0mmhg_fine.vcm) i(v.x0mmhg_fine.vvdda)
++ v(x520mmhg_fine.x) v(x520mmhg_fine.xcore.z) v(x520mmhg_fine.xcore.strobe) v(x520mmhg_fine.comp) v(x520mmhg_fine.vref) v(x520mmhg_fine.vcm) i(v.x520mmhg_fine.vvdda)
 + v(threshold)
-.tran 10n {4*period} 0 2u
+* a 2 us step let the output latch of a fine-range copy flip within one step at a strobe edge
+.tran 10n {4*period} 0 0.5u
 
 .control
 set num_threads=1
@@ -100,7 +109,7 @@ let half = period/2
 let supply = v(threshold)[0] * 2
 let threshold = v(threshold)[0]
 
-foreach tag 0mmhg 520mmhg
+foreach tag 0mmhg 520mmhg 0mmhg_fine 520mmhg_fine
   let difference = v(x{$tag}.x) - v(x{$tag}.xcore.z)
 
   * strobe rises at 1.5, 2.5 and 3.5 periods

@@ -1,4 +1,4 @@
-dac_driver settling, energy and leakage
+dac_driver settling, energy and leakage, with vdac at vref and at vcm
 
 .include sensor.spice
 
@@ -7,11 +7,11 @@ dac_driver settling, energy and leakage
 * supplies and references
 vvddd vddd_source 0 {vdd}
 rvddd vddd_source vddd 10
+vvdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 10
 vvref vref_source 0 {vref}
 rvref vref_source vref 1k
 vvcm vcm_source 0 {vcm}
-rvcmx vcm_source x 10k
-rvcmy vcm_source y 10k
 
 * every bit from a kit buffer, set at 10 us and cleared at 470 us
 vd d_source 0 pulse(0 {vdd} 10u 10n 10n 460u 1)
@@ -27,8 +27,9 @@ xbuffer2 d_in 0 0 vddd vddd d2 sky130_fd_sc_hd__buf_2
 xbuffer1 d_in 0 0 vddd vddd d1 sky130_fd_sc_hd__buf_2
 xbuffer0 d_in 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
 
-xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref 0 dac_driver
+xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vref vdda 0 dac_driver
 
+.subckt plates x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 * plates, 16 8 4 2 1 units on each side of the bridge
 xc9_1 x b9 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xc9_2 x b9 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -159,6 +160,34 @@ xcye28 y 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcye29 y 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcye30 y 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcterm y 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+.ends
+
+xload x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 plates
+rvcmx vcm_source x 10k
+rvcmy vcm_source y 10k
+
+* the fine range's copy: plates between ground and vcm, from its own vcm source through 10 kohm
+* the plate pfets' wells stay on vref
+vvdda_cm vdda_cm_source 0 {vdd}
+rvdda_cm vdda_cm_source vdda_cm 10
+vvref_cm vref_cm 0 {vref}
+vvdac_cm vdac_cm_source 0 {vcm}
+rvdac_cm vdac_cm_source vdac_cm 10k
+xbuffer9_cm d_in 0 0 vddd vddd d9_cm sky130_fd_sc_hd__buf_2
+xbuffer8_cm d_in 0 0 vddd vddd d8_cm sky130_fd_sc_hd__buf_2
+xbuffer7_cm d_in 0 0 vddd vddd d7_cm sky130_fd_sc_hd__buf_2
+xbuffer6_cm d_in 0 0 vddd vddd d6_cm sky130_fd_sc_hd__buf_2
+xbuffer5_cm d_in 0 0 vddd vddd d5_cm sky130_fd_sc_hd__buf_2
+xbuffer4_cm d_in 0 0 vddd vddd d4_cm sky130_fd_sc_hd__buf_2
+xbuffer3_cm d_in 0 0 vddd vddd d3_cm sky130_fd_sc_hd__buf_2
+xbuffer2_cm d_in 0 0 vddd vddd d2_cm sky130_fd_sc_hd__buf_2
+xbuffer1_cm d_in 0 0 vddd vddd d1_cm sky130_fd_sc_hd__buf_2
+xbuffer0_cm d_in 0 0 vddd vddd d0_cm sky130_fd_sc_hd__buf_2
+xdut_cm d9_cm d8_cm d7_cm d6_cm d5_cm d4_cm d3_cm d2_cm d1_cm d0_cm b9_cm b8_cm b7_cm b6_cm b5_cm b4_cm b3_cm b2_cm b1_cm b0_cm
++ vdac_cm vref_cm vdda_cm 0 dac_driver
+xload_cm x_cm y_cm b9_cm b8_cm b7_cm b6_cm b5_cm b4_cm b3_cm b2_cm b1_cm b0_cm plates
+rvcmx_cm vcm_source x_cm 10k
+rvcmy_cm vcm_source y_cm 10k
 
 * edges at the cell input
 .meas tran set_edge when v(d9)='vdd/2' rise=1
@@ -188,8 +217,35 @@ xcterm y 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .meas tran vref_current_clear avg i(vvref) from=900u to=920u
 .meas tran leak_na param='-max(vref_current_set, vref_current_clear)*1e9'
 
+* energy of the bit inverters from vdda
+.meas tran vdda_charge_set integ i(vvdda) from=9u to=400u
+.meas tran vdda_charge_clear integ i(vvdda) from=469u to=860u
+.meas tran inverter_energy_pj param='-0.5*(vdda_charge_set + vdda_charge_clear)*vdd*1e12'
+
+* the same figures for the copy whose high level is vcm
+.meas tran msb_down_vcm when v(b9_cm)=50u fall=last from=10u to=460u
+.meas tran lsb_down_vcm when v(b4_cm)=50u fall=last from=10u to=460u
+.meas tran msb_up_vcm when v(b9_cm)='vcm-50u' rise=last from=470u to=925u
+.meas tran lsb_up_vcm when v(b4_cm)='vcm-50u' rise=last from=470u to=925u
+.meas tran settle_vcm_us param='max(max(msb_down_vcm, lsb_down_vcm) - set_edge, max(msb_up_vcm, lsb_up_vcm) - clear_edge)*1e6'
+.meas tran msb_low_vcm find v(b9_cm) at=460u
+.meas tran lsb_low_vcm find v(b4_cm) at=460u
+.meas tran msb_high_vcm find v(b9_cm) at=920u
+.meas tran lsb_high_vcm find v(b4_cm) at=920u
+.meas tran error_vcm_uv param='max(max(abs(msb_low_vcm), abs(lsb_low_vcm)), max(vcm - msb_high_vcm, vcm - lsb_high_vcm))*1e6'
+.meas tran vdac_charge_set_vcm integ i(vvdac_cm) from=9u to=400u
+.meas tran vdac_charge_clear_vcm integ i(vvdac_cm) from=469u to=860u
+.meas tran energy_vcm_pj param='-0.5*(vdac_charge_set_vcm + vdac_charge_clear_vcm)*vcm*1e12'
+.meas tran vdda_charge_set_vcm integ i(vvdda_cm) from=9u to=400u
+.meas tran vdda_charge_clear_vcm integ i(vvdda_cm) from=469u to=860u
+.meas tran inverter_energy_vcm_pj param='-0.5*(vdda_charge_set_vcm + vdda_charge_clear_vcm)*vdd*1e12'
+.meas tran vdac_current_set_vcm avg i(vvdac_cm) from=440u to=460u
+.meas tran vdac_current_clear_vcm avg i(vvdac_cm) from=900u to=920u
+.meas tran leak_vcm_na param='-max(vdac_current_set_vcm, vdac_current_clear_vcm)*1e9'
+
 .control
-save v(d9) v(b9) v(b4) v(x) v(y) v(vref) i(vvref)
+save v(d9) v(b9) v(b4) v(x) v(y) v(vref) i(vvref) i(vvdda)
++ v(b9_cm) v(b4_cm) i(vvdac_cm) i(vvdda_cm)
 .endc
 
 .tran 1n 930u 0 1u

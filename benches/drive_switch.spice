@@ -1,4 +1,4 @@
-drive_switch settling, non-overlap, plate extremes and energy
+drive_switch settling, non-overlap, plate extremes and energy, with vdrv at vref and at vcm
 
 .include sensor.spice
 
@@ -19,7 +19,7 @@ vdrive drive_source 0 pulse(0 {vdd} 10u 10n 10n 460u 1)
 rdrive drive_source drive_in 1k
 xbuffer drive_in 0 0 vddd vddd drive sky130_fd_sc_hd__buf_2
 
-xdut drive drvs drvr vref vdda 0 drive_switch
+xdut drive drvs drvr vref vref vdda 0 drive_switch
 
 * largest sensor, Coff and Cr
 * X is held at VCM as while sampling, which loads the plates most
@@ -54,6 +54,49 @@ xcr22 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcr23 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcr24 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcr25 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* the coarse range's copy: the high level is vcm, from its own source through the same 1 kohm
+* its wells stay on vref, and its supplies are its own so that each copy's energy is its own
+vvdda_cm vdda_cm_source 0 {vdd}
+rvdda_cm vdda_cm_source vdda_cm 10
+vvref_cm vref_cm 0 {vref}
+vvdrv_cm vdrv_cm_source 0 {vcm}
+rvdrv_cm vdrv_cm_source vdrv_cm 1k
+vvcm_cm vcm_cm_source 0 {vcm}
+rvcm_cm vcm_cm_source x_cm 10k
+xbuffer_cm drive_in 0 0 vddd vddd drive_cm sky130_fd_sc_hd__buf_2
+xdut_cm drive_cm drvs_cm drvr_cm vdrv_cm vref_cm vdda_cm 0 drive_switch
+xsensor_cm x_cm drvs_cm 0 sensor p_mmhg=520
+xcoff1_cm x_cm drvs_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcoff2_cm x_cm drvs_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcoff3_cm x_cm drvs_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcoff4_cm x_cm drvs_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcoff5_cm x_cm drvs_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr1_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr2_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr3_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr4_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr5_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr6_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr7_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr8_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr9_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr10_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr11_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr12_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr13_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr14_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr15_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr16_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr17_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr18_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr19_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr20_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr21_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr22_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr23_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr24_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr25_cm x_cm drvr_cm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * edges at the cell input
 .meas tran rise_edge when v(drive)='vdd/2' rise=1
@@ -110,10 +153,61 @@ xcr25 x drvr sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .meas tran vref_current_low avg i(vvref) from=900u to=920u
 .meas tran leak_na param='-max(vref_current_high, vref_current_low)*1e9'
 
+* time for drvs to come within 10 mV of its new rail after the drive edge, both swaps
+.meas tran drvs_near_rise when v(drvs)='vref-10m' rise=1 from=10u to=460u
+.meas tran drvs_near_fall when v(drvs)=10m fall=1 from=470u to=925u
+.meas tran swap_ns param='max(drvs_near_rise - rise_edge, drvs_near_fall - fall_edge)*1e9'
+
+* the same figures for the copy whose high level is vcm
+.meas tran drvs_up_vcm when v(drvs_cm)='vcm-50u' rise=last from=10u to=460u
+.meas tran drvr_down_vcm when v(drvr_cm)=50u fall=last from=10u to=460u
+.meas tran drvs_down_vcm when v(drvs_cm)=50u fall=last from=470u to=925u
+.meas tran drvr_up_vcm when v(drvr_cm)='vcm-50u' rise=last from=470u to=925u
+.meas tran settle_vcm_us param='max(max(drvs_up_vcm, drvr_down_vcm) - rise_edge, max(drvs_down_vcm, drvr_up_vcm) - fall_edge)*1e6'
+.meas tran drvs_high_vcm find v(drvs_cm) at=460u
+.meas tran drvr_low_vcm find v(drvr_cm) at=460u
+.meas tran drvs_low_vcm find v(drvs_cm) at=920u
+.meas tran drvr_high_vcm find v(drvr_cm) at=920u
+.meas tran error_vcm_uv param='max(max(vcm - drvs_high_vcm, abs(drvr_low_vcm)), max(abs(drvs_low_vcm), vcm - drvr_high_vcm))*1e6'
+.meas tran old_n_rise_vcm when v(xdut_cm.drvr_high_on)=0.3 fall=1 td=10u
+.meas tran old_p_rise_vcm when v(xdut_cm.drvr_high_off)='vdd-0.3' rise=1 td=10u
+.meas tran new_n_rise_vcm when v(xdut_cm.drvs_high_on)=0.3 rise=1 td=10u
+.meas tran new_p_rise_vcm when v(xdut_cm.drvs_high_off)='vdd-0.3' fall=1 td=10u
+.meas tran old_n_fall_vcm when v(xdut_cm.drvs_high_on)=0.3 fall=1 td=470u
+.meas tran old_p_fall_vcm when v(xdut_cm.drvs_high_off)='vdd-0.3' rise=1 td=470u
+.meas tran new_n_fall_vcm when v(xdut_cm.drvr_high_on)=0.3 rise=1 td=470u
+.meas tran new_p_fall_vcm when v(xdut_cm.drvr_high_off)='vdd-0.3' fall=1 td=470u
+.meas tran nonoverlap_vcm_ns param='min(min(new_n_rise_vcm, new_p_rise_vcm) - max(old_n_rise_vcm, old_p_rise_vcm), min(new_n_fall_vcm, new_p_fall_vcm) - max(old_n_fall_vcm, old_p_fall_vcm))*1e9'
+.meas tran drvs_lowest_rise_vcm_v min v(drvs_cm) from=10u to=11u
+.meas tran drvs_highest_rise_vcm_v max v(drvs_cm) from=10u to=11u
+.meas tran drvr_lowest_rise_vcm_v min v(drvr_cm) from=10u to=11u
+.meas tran drvr_highest_rise_vcm_v max v(drvr_cm) from=10u to=11u
+.meas tran drvs_lowest_fall_vcm_v min v(drvs_cm) from=470u to=471u
+.meas tran drvs_highest_fall_vcm_v max v(drvs_cm) from=470u to=471u
+.meas tran drvr_lowest_fall_vcm_v min v(drvr_cm) from=470u to=471u
+.meas tran drvr_highest_fall_vcm_v max v(drvr_cm) from=470u to=471u
+.meas tran beyond_rails_vcm_v param='max(max(max(-drvs_lowest_rise_vcm_v, -drvr_lowest_rise_vcm_v), max(-drvs_lowest_fall_vcm_v, -drvr_lowest_fall_vcm_v)),
++ max(max(drvs_highest_rise_vcm_v, drvr_highest_rise_vcm_v), max(drvs_highest_fall_vcm_v, drvr_highest_fall_vcm_v)) - vcm)'
+* time for drvs to come within 10 mV of its new rail after the drive edge, both swaps
+.meas tran drvs_near_rise_vcm when v(drvs_cm)='vcm-10m' rise=1 from=10u to=460u
+.meas tran drvs_near_fall_vcm when v(drvs_cm)=10m fall=1 from=470u to=925u
+.meas tran swap_vcm_ns param='max(drvs_near_rise_vcm - rise_edge, drvs_near_fall_vcm - fall_edge)*1e9'
+.meas tran vdrv_charge_rise_vcm integ i(vvdrv_cm) from=9u to=400u
+.meas tran vdrv_charge_fall_vcm integ i(vvdrv_cm) from=469u to=860u
+.meas tran vdda_charge_rise_vcm integ i(vvdda_cm) from=9u to=400u
+.meas tran vdda_charge_fall_vcm integ i(vvdda_cm) from=469u to=860u
+.meas tran energy_vcm_pj param='-0.5*(vdrv_charge_rise_vcm + vdrv_charge_fall_vcm)*vcm*1e12'
+.meas tran drive_energy_vcm_pj param='-0.5*(vdda_charge_rise_vcm + vdda_charge_fall_vcm)*vdd*1e12'
+.meas tran vdrv_current_high_vcm avg i(vvdrv_cm) from=440u to=460u
+.meas tran vdrv_current_low_vcm avg i(vvdrv_cm) from=900u to=920u
+.meas tran leak_vcm_na param='-max(vdrv_current_high_vcm, vdrv_current_low_vcm)*1e9'
+
 .control
 set num_threads=1
 save v(drive) v(drvs) v(drvr) i(vvref) i(vvdda)
 + v(xdut.drvs_high_on) v(xdut.drvs_high_off) v(xdut.drvr_high_on) v(xdut.drvr_high_off)
++ v(drvs_cm) v(drvr_cm) i(vvdrv_cm) i(vvdda_cm)
++ v(xdut_cm.drvs_high_on) v(xdut_cm.drvs_high_off) v(xdut_cm.drvr_high_on) v(xdut_cm.drvr_high_off)
 .endc
 
 .tran 1n 930u 0 1u

@@ -48,6 +48,9 @@ Floating tail in precharge
 Spurious latch flips
    With the default solver options a bistable latch sometimes flipped within one time step with no input moving, and trip points came out up to 14 mV off. Gear integration with reltol=1e-4 removed it, and the offset deck also limits its step to 5 ns.
 
+Idle integration capacitors
+   The comparator's switched integration capacitors for the fine range first hung on their pfet switches alone in the base range. With the drains held, as in the model's noise deck, that node floated between two leakages below gmin and the operating point failed with a singular matrix. A 0.42/0.5 um pfet now holds each idle capacitor at vdda, which also means it joins its drain without a step when the fine range is selected.
+
 T-switch and array
 ------------------
 
@@ -102,6 +105,15 @@ Stack node of the non-overlap gates at ss_cold with low passives
 Non-overlap
    With L = 0.5 um delay inverters the non-overlap was only 0.09 ns. L = 1 um NOR gates and L = 2 um delay inverters give 1.4 ns to 3.1 ns.
 
+Drive swap at the lower level
+   With the high level at VCM the drive's pfets barely conduct, so DRVS rose through the 1 um nfet of its transmission gate alone and took 170 ns to reach 90 % of VCM at ss_cold, against 33 ns at VREF, while DRVR still fell in 17 ns. Both nfets are now 2 um, which brings DRVS to 90 % in 69 ns. At 4 um it took 32 ns, but DRVS then rose so fast inside the break-before-make gap that the floating DRVR was pushed 0.2 V above VREF in the drive_switch testbench, against 0.13 V at 2 um.
+
+DRVS lifted by the plates' return
+   The nfet pull-ups that let each plate reach VCM also return the plates faster at the end of a conversion, while DRVS floats in the drive's break-before-make gap. In the base range at tt and 520 mmHg DRVS then peaked at 1.957 V, against 1.875 V before the ranges were added. With those nfets 1 um long it peaks at 1.932 V.
+
+Common-mode level dragged by the range switch
+   The first range switch passed VCM to vdac and vdrv through 1 um and 2 um nfets with no decoupling on either rail. The plates and the drive then drew their charge straight from VCM, which fell from 0.90 V to 0.59 V in the fine and coarse conversions at tt, and vdac fell by 1.2 V when every plate returned to the start code in the base range. vdac now carries 1.8 pF and vdrv 3.6 pF, and the nfets from VCM are 0.42/4 um, so they refill the rails over microseconds and VCM stays above 0.79 V. The rails settle long before each strobe, and the codes of all three ranges lie on straight lines.
+
 Benches
 -------
 
@@ -122,3 +134,7 @@ Decisions of one LSB at ff_hot
 
 Mismatch draws outside signoff
    Running the ``run.sp`` of a mismatch sample in plain ngspice draws differently from the same deck under signoff (sample 1 gave -1.006 mV alone and -0.497 mV under signoff). Comparisons with mismatch, such as the offset testbench at two clock rates, are made through ``signoff sim``.
+
+Output latch flip in the comparator testbench
+   Once the fine-range copies joined the comparator testbench, the output latch of one of them flipped within a single 2.2 ns step at the clock edge before a strobe, with no set or reset pulse, and its output crossed mid-rail four times. A rerun with a step limit of 0.5 us showed the decision 142 ns after the strobe and no flip, so the testbench now limits its step to 0.5 us.
+

@@ -30,10 +30,11 @@ xbcomp comp_i vss vss vddd vddd comp sky130_fd_sc_hd__buf_1
 * the comparator evaluates only in the low phase while compen is high
 xstrobe clk_i compen_i vss vss vddd vddd strobe sky130_fd_sc_hd__and2b_1
 
-xdrive drive_i drvs drvr vref vdda vss drive_switch
-xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vss dac_driver
+xrange fine coarse vdac vdrv vref vcm vdda vss range_switch
+xdrive drive_i drvs drvr vdrv vref vdda vss drive_switch
+xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdac vref vdda vss dac_driver
 xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr vcm sample_i sampleb_i vss cdac
-xcomp x z strobe rst_i comp_i vdda vss comparator
+xcomp x z strobe rst_i fine comp_i vdda vss comparator
 
 * reference decoupling, mim over the drivers
 * a MOS gate would be four times denser, but the kit's models carry no gate tunnelling current to count against vref and vcm
@@ -46,6 +47,12 @@ xdecapref5 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecapref6 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF takes the sampling switches' charge when sample falls, about 0.6 fC, so vcm moves 0.3 mV instead of 40 mV
 xdecapcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the plates and the drive take their charge from decoupling on vdac and vdrv, which the range
+* switch refills over microseconds, so vcm stays within tens of millivolts in the fine and coarse ranges
+* 3.6 pF on vdrv also keeps x's dip at the base swap no deeper than with the drive on vref
+xdecapdrv1 vdrv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapdrv2 vdrv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecapdac vdac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads until the core is drawn
 cw_strobe strobe vss 5f

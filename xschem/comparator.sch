@@ -9,6 +9,7 @@ C {ipin.sym} 0 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=clk}
 C {ipin.sym} 1200 -200 0 0 {name=p4 lab=rst_n}
 C {opin.sym} 1960 0 0 0 {name=p5 lab=out}
+C {ipin.sym} 0 260 0 0 {name=p8 lab=fine}
 C {iopin.sym} 0 -400 2 0 {name=p6 lab=vdda}
 C {iopin.sym} 0 400 2 0 {name=p7 lab=vss}
 N 0 -200 60 -200 {lab=clk}
@@ -63,7 +64,7 @@ N 720 -30 720 20 {lab=drain_p,drain_n}
 N 600 -30 720 -30 {lab=drain_p,drain_n}
 N 600 -30 600 10 {lab=drain_p,drain_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 40 0 0 {name=CINT[1:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {integration load, sets the noise} 470 80 0 0 0.2 0.2 {}
+T {integration load, sets the noise} 610 140 0 0 0.2 0.2 {}
 N 600 70 600 400 {lab=vss}
 N 720 80 720 130 {lab=tail}
 N 720 130 720 170 {lab=tail}
@@ -154,3 +155,41 @@ C {lab_pin.sym} 1500 0 0 0 {name=l33 lab=out,out_n}
 C {lab_pin.sym} 1640 0 0 1 {name=l34 lab=out_n,out}
 C {lab_pin.sym} 1680 100 0 0 {name=l35 lab=set,reset}
 C {lab_pin.sym} 1840 100 0 0 {name=l36 lab=clear}
+N 0 260 40 260 {lab=fine}
+C {lab_pin.sym} 40 260 0 1 {name=l37 lab=fine}
+C {sky130_fd_pr/pfet_01v8.sym} 380 200 0 0 {name=MFINEP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 320 0 0 {name=MFINEN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static, long to cut leakage} 250 340 0 0 0.2 0.2 {}
+N 360 200 360 320 {lab=fine}
+N 340 260 360 260 {lab=fine}
+C {lab_pin.sym} 340 260 0 0 {name=l38 lab=fine}
+N 400 230 400 260 {lab=fine_n}
+N 400 260 400 290 {lab=fine_n}
+N 400 260 440 260 {lab=fine_n}
+C {lab_pin.sym} 440 260 0 1 {name=l39 lab=fine_n}
+C {lab_pin.sym} 400 170 0 1 {name=l40 lab=vdda}
+C {lab_pin.sym} 400 200 0 1 {name=l41 lab=vdda}
+C {lab_pin.sym} 400 320 0 1 {name=l42 lab=vss}
+N 400 350 400 400 {lab=vss}
+N 500 -30 600 -30 {lab=drain_p,drain_n}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MFINE[1:0] W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on in the fine range; a pfet, because the drains
+integrate just below vdda where an nfet is off;
+long, since it holds the full supply in the base range} 250 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 0 0 0 {name=l43 lab=fine_n}
+C {lab_pin.sym} 500 0 0 1 {name=l44 lab=vdda}
+N 500 30 500 45 {lab=extra_p,extra_n}
+N 500 45 500 60 {lab=extra_p,extra_n}
+C {lab_pin.sym} 500 45 0 1 {name=l45 lab=extra_p,extra_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 90 0 0 {name=CFINE[1:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {fine range: about 1 pF more on each drain stretches the window
+from 8.6 to 55 ns at tt, so the noise falls to 0.09 to 0.12 mV rms
+(a .noise estimate) for the halved LSB} 160 140 0 0 0.2 0.2 {}
+N 500 120 500 400 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 380 80 0 0 {name=MFINEHOLD[1:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds the idle capacitors at vdda in the base range,
+so they never float and join the drains without a step} 160 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 80 0 0 {name=l46 lab=fine}
+C {lab_pin.sym} 400 50 0 1 {name=l47 lab=vdda}
+C {lab_pin.sym} 400 80 0 1 {name=l48 lab=vdda}
+C {lab_pin.sym} 400 110 0 1 {name=l49 lab=extra_p,extra_n}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
+L 4 60 -80 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -80 {}
 L 4 -80 -60 -60 -60 {}
 T {inp} -55 -66 0 0 0.2 0.2 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=inp dir=in}
@@ -23,6 +23,9 @@ B 5 -82.5 17.5 -77.5 22.5 {name=clk dir=in}
 L 4 -80 60 -60 60 {}
 T {rst_n} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=rst_n dir=in}
+L 4 -80 100 -60 100 {}
+T {fine} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=fine dir=in}
 L 4 60 -40 80 -40 {}
 T {out} 55 -46 0 1 0.2 0.2 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
@@ -33,4 +36,4 @@ L 4 60 40 80 40 {}
 T {vss} 55 34 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
 T {@symname} -40 -100 0 0 0.25 0.25 {}
-T {@name} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 125 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 240 80 240 {}
-L 4 -80 -20 -80 240 {}
-L 4 80 -20 80 240 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -20 -80 280 {}
+L 4 80 -20 80 280 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=d9 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=d8 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=d7 dir=in}
@@ -31,8 +31,10 @@ B 5 97.5 117.5 102.5 122.5 {name=b3 dir=out}
 B 5 97.5 137.5 102.5 142.5 {name=b2 dir=out}
 B 5 97.5 157.5 102.5 162.5 {name=b1 dir=out}
 B 5 97.5 177.5 102.5 182.5 {name=b0 dir=out}
-B 5 97.5 197.5 102.5 202.5 {name=vref dir=inout}
-B 5 97.5 217.5 102.5 222.5 {name=vss dir=inout}
+B 5 97.5 197.5 102.5 202.5 {name=vdac dir=inout}
+B 5 97.5 217.5 102.5 222.5 {name=vref dir=inout}
+B 5 97.5 237.5 102.5 242.5 {name=vdda dir=inout}
+B 5 97.5 257.5 102.5 262.5 {name=vss dir=inout}
 L 4 -100 0 -80 0 {}
 T {d9} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
@@ -74,8 +76,12 @@ T {b1} 75 154 0 1 0.2 0.2 {}
 L 4 80 180 100 180 {}
 T {b0} 75 174 0 1 0.2 0.2 {}
 L 4 80 200 100 200 {}
-T {vref} 75 194 0 1 0.2 0.2 {}
+T {vdac} 75 194 0 1 0.2 0.2 {}
 L 4 80 220 100 220 {}
-T {vss} 75 214 0 1 0.2 0.2 {}
-T {@symname} -40 245 0 0 0.2 0.2 {}
+T {vref} 75 214 0 1 0.2 0.2 {}
+L 4 80 240 100 240 {}
+T {vdda} 75 234 0 1 0.2 0.2 {}
+L 4 80 260 100 260 {}
+T {vss} 75 254 0 1 0.2 0.2 {}
+T {@symname} -40 285 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -75,24 +75,24 @@ T {four times the drvr switch, so drvs rises as drvr and the msb plate fall} 124
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {twice the drvr switch, so drvs falls no faster than drvr rises} 1240 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {passes vref, long channel for leakage} 1440 -190 0 0 0.2 0.2 {}
+T {long channel for leakage} 1440 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M15 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {an nfet alone passes ground} 1440 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M16[1:0] W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {completes the transmission gate} 1640 -190 0 0 0.2 0.2 {}
-N 1220 -420 1220 -230 {lab=vref}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M16[1:0] W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {completes the transmission gate; carries the swap alone when vdrv is vcm} 1640 -190 0 0 0.2 0.2 {}
+N 1220 -420 1220 -230 {lab=vdrv}
 N 1220 130 1220 300 {lab=vss}
 N 1220 -170 1220 0 {lab=drvs}
 N 1220 0 1220 70 {lab=drvs}
 N 1220 0 1300 0 {lab=drvs}
-N 1420 -420 1420 -230 {lab=vref}
+N 1420 -420 1420 -230 {lab=vdrv}
 N 1420 130 1420 300 {lab=vss}
 N 1420 -170 1420 0 {lab=drvr}
 N 1420 0 1420 70 {lab=drvr}
 N 1420 0 1500 0 {lab=drvr}
-N 1620 -420 1620 -230 {lab=vref}
+N 1620 -420 1620 -230 {lab=vdrv}
 N 40 -300 1000 -300 {lab=vdda}
-N 1100 -420 1640 -420 {lab=vref}
+N 1100 -420 1640 -420 {lab=vdrv}
 N 40 300 1640 300 {lab=vss}
 C {lab_pin.sym} 180 0 0 1 {name=l1 lab=drive_n}
 C {lab_pin.sym} 120 -100 0 1 {name=l2 lab=vdda}
@@ -116,11 +116,11 @@ C {lab_pin.sym} 800 0 0 1 {name=l19 lab=drvs_high_off,drvr_high_off}
 C {lab_pin.sym} 1000 0 0 1 {name=l20 lab=drvs_high_on,drvr_high_on}
 C {lab_pin.sym} 1180 -200 0 0 {name=l21 lab=drvs_high_off}
 C {lab_pin.sym} 1180 100 0 0 {name=l22 lab=drvr_high_on}
-C {lab_pin.sym} 1220 -200 0 1 {name=l23 lab=vdda}
+C {lab_pin.sym} 1220 -200 0 1 {name=l23 lab=vref}
 C {lab_pin.sym} 1220 100 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1380 -200 0 0 {name=l25 lab=drvr_high_off}
 C {lab_pin.sym} 1380 100 0 0 {name=l26 lab=drvs_high_on}
-C {lab_pin.sym} 1420 -200 0 1 {name=l27 lab=vdda}
+C {lab_pin.sym} 1420 -200 0 1 {name=l27 lab=vref}
 C {lab_pin.sym} 1420 100 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 1620 -170 0 1 {name=l29 lab=drvs,drvr}
 C {lab_pin.sym} 1580 -200 0 0 {name=l30 lab=drvs_high_on,drvr_high_on}
@@ -128,6 +128,8 @@ C {lab_pin.sym} 1620 -200 0 1 {name=l31 lab=vss}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=drive}
 C {iopin.sym} 1300 0 0 0 {name=p2 lab=drvs}
 C {iopin.sym} 1500 0 0 0 {name=p3 lab=drvr}
-C {iopin.sym} 1100 -420 2 0 {name=p4 lab=vref}
+C {iopin.sym} 1100 -420 2 0 {name=p4 lab=vdrv}
+C {iopin.sym} 1100 -480 2 0 {name=p7 lab=vref}
 C {iopin.sym} 40 -300 2 0 {name=p5 lab=vdda}
 C {iopin.sym} 40 300 2 0 {name=p6 lab=vss}
+T {vdrv is vref or vcm, so the wells of the high-side pfets sit on vref, never below their sources} 1100 -460 0 0 0.2 0.2 {}
