@@ -16,37 +16,37 @@ xt_lo t_lo_x t_lo_z t_lo_b9 t_lo_b8 t_lo_b7 t_lo_b6 t_lo_b5 t_lo_b4 t_lo_b3 t_lo
 xt_lo_fixture t_lo_x t_lo_drvs t_lo_drvr t_lo_vcm t_lo_sample t_lo_sampleb t_lo_b9 t_lo_b8 t_lo_b7 t_lo_b6 t_lo_b5 t_lo_b4 t_lo_b3 t_lo_b2 t_lo_b1 t_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xt_lo_comparator t_lo_x t_lo_z 0 0 t_lo_out vdda 0 comparator
+xt_lo_comparator t_lo_x t_lo_z 0 0 0 t_lo_out vdda 0 comparator
 ct_lo_out t_lo_out 0 2f
 xs_lo s_lo_x s_lo_z s_lo_b9 s_lo_b8 s_lo_b7 s_lo_b6 s_lo_b5 s_lo_b4 s_lo_b3 s_lo_b2 s_lo_b1 s_lo_b0 s_lo_drvs s_lo_drvr 0 0 0 0 s_lo_vcm s_lo_sample s_lo_sampleb 0 cdac_schematic
 xs_lo_fixture s_lo_x s_lo_drvs s_lo_drvr s_lo_vcm s_lo_sample s_lo_sampleb s_lo_b9 s_lo_b8 s_lo_b7 s_lo_b6 s_lo_b5 s_lo_b4 s_lo_b3 s_lo_b2 s_lo_b1 s_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xs_lo_comparator s_lo_x s_lo_z 0 0 s_lo_out vdda 0 comparator
+xs_lo_comparator s_lo_x s_lo_z 0 0 0 s_lo_out vdda 0 comparator
 cs_lo_out s_lo_out 0 2f
 xplain_lo plain_lo_x plain_lo_z plain_lo_b9 plain_lo_b8 plain_lo_b7 plain_lo_b6 plain_lo_b5 plain_lo_b4 plain_lo_b3 plain_lo_b2 plain_lo_b1 plain_lo_b0 plain_lo_drvs plain_lo_drvr 0 0 0 0 plain_lo_vcm plain_lo_sample plain_lo_sampleb 0 cdac_plain
 xplain_lo_fixture plain_lo_x plain_lo_drvs plain_lo_drvr plain_lo_vcm plain_lo_sample plain_lo_sampleb plain_lo_b9 plain_lo_b8 plain_lo_b7 plain_lo_b6 plain_lo_b5 plain_lo_b4 plain_lo_b3 plain_lo_b2 plain_lo_b1 plain_lo_b0
 + fallsource refsource fallsource fallsource refsource 0 fallsource fallsource fallsource bit0source
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xplain_lo_comparator plain_lo_x plain_lo_z 0 0 plain_lo_out vdda 0 comparator
+xplain_lo_comparator plain_lo_x plain_lo_z 0 0 0 plain_lo_out vdda 0 comparator
 cplain_lo_out plain_lo_out 0 2f
 xt_hi t_hi_x t_hi_z t_hi_b9 t_hi_b8 t_hi_b7 t_hi_b6 t_hi_b5 t_hi_b4 t_hi_b3 t_hi_b2 t_hi_b1 t_hi_b0 t_hi_drvs t_hi_drvr 0 0 0 0 t_hi_vcm t_hi_sample t_hi_sampleb 0 cdac
 xt_hi_fixture t_hi_x t_hi_drvs t_hi_drvr t_hi_vcm t_hi_sample t_hi_sampleb t_hi_b9 t_hi_b8 t_hi_b7 t_hi_b6 t_hi_b5 t_hi_b4 t_hi_b3 t_hi_b2 t_hi_b1 t_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xt_hi_comparator t_hi_x t_hi_z 0 0 t_hi_out vdda 0 comparator
+xt_hi_comparator t_hi_x t_hi_z 0 0 0 t_hi_out vdda 0 comparator
 ct_hi_out t_hi_out 0 2f
 xs_hi s_hi_x s_hi_z s_hi_b9 s_hi_b8 s_hi_b7 s_hi_b6 s_hi_b5 s_hi_b4 s_hi_b3 s_hi_b2 s_hi_b1 s_hi_b0 s_hi_drvs s_hi_drvr 0 0 0 0 s_hi_vcm s_hi_sample s_hi_sampleb 0 cdac_schematic
 xs_hi_fixture s_hi_x s_hi_drvs s_hi_drvr s_hi_vcm s_hi_sample s_hi_sampleb s_hi_b9 s_hi_b8 s_hi_b7 s_hi_b6 s_hi_b5 s_hi_b4 s_hi_b3 s_hi_b2 s_hi_b1 s_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xs_hi_comparator s_hi_x s_hi_z 0 0 s_hi_out vdda 0 comparator
+xs_hi_comparator s_hi_x s_hi_z 0 0 0 s_hi_out vdda 0 comparator
 cs_hi_out s_hi_out 0 2f
 xplain_hi plain_hi_x plain_hi_z plain_hi_b9 plain_hi_b8 plain_hi_b7 plain_hi_b6 plain_hi_b5 plain_hi_b4 plain_hi_b3 plain_hi_b2 plain_hi_b1 plain_hi_b0 plain_hi_drvs plain_hi_drvr 0 0 0 0 plain_hi_vcm plain_hi_sample plain_hi_sampleb 0 cdac_plain
 xplain_hi_fixture plain_hi_x plain_hi_drvs plain_hi_drvr plain_hi_vcm plain_hi_sample plain_hi_sampleb plain_hi_b9 plain_hi_b8 plain_hi_b7 plain_hi_b6 plain_hi_b5 plain_hi_b4 plain_hi_b3 plain_hi_b2 plain_hi_b1 plain_hi_b0
 + fallsource refsource fallsource fallsource refsource risesource refsource refsource refsource refsource
 + cmsource samplesource samplebsource drivesource returnsource hold_fixture
-xplain_hi_comparator plain_hi_x plain_hi_z 0 0 plain_hi_out vdda 0 comparator
+xplain_hi_comparator plain_hi_x plain_hi_z 0 0 0 plain_hi_out vdda 0 comparator
 cplain_hi_out plain_hi_out 0 2f
 
 .control

@@ -292,7 +292,7 @@ BLOCKS = """* model parameters: the array's weights, its nodes' leakage and the 
 * x and z are held at vcm, so the charge that a plate pushes through them is its weight
 xcdac x z b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 drvs drvr t2 t1 t0 tn vcm sample sampleb 0 cdac
 xsensor x drvs 0 sensor p_mmhg=0
-xcomp x z strobe rst_n out vdda 0 comparator
+xcomp x z strobe rst_n 0 out vdda 0 comparator
 vx x 0 dc {{vcm}} ac 0
 vz z 0 dc {{vcm}} ac 0
 vvcm vcm 0 {{vcm}}
@@ -305,7 +305,7 @@ vvdda vdda 0 {{vdd}}
 
 * comparator noise: a second comparator evaluating, its drains held 0.15 V below vdda inside the
 * integration window and its latch held off, so only the input pair and tail reach the drains
-xnoisy inp vcm on rst_n out_noisy vdda 0 comparator
+xnoisy inp vcm on rst_n 0 out_noisy vdda 0 comparator
 von on 0 {{vdd}}
 vinp inp 0 dc {{vcm}} ac 1
 vdrainp xnoisy.drain_p 0 {{vdd - 0.15}}
