@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jackdaw import codes, model, ngspice
+from jackdaw import codes, conversion, model, ngspice
 
 RUNS = ROOT / "build/plots"
 DOC = ROOT / "doc"
@@ -76,6 +76,14 @@ def conversion_codes(corner):
     simulated = [int(found[f"code_{pressure}mmhg"]) for pressure in codes.PRESSURES_MMHG]
     predicted = [int(found[f"model_code_{pressure}mmhg"]) for pressure in codes.PRESSURES_MMHG]
     return simulated, predicted
+
+
+def range_codes(mode, corner):
+    """Transistor codes of a range's conversion bench, with the trim that its search chose."""
+    pressures = conversion.MODES[mode].pressures
+    names = ["trim"] + [f"code_{pressure}mmhg" for pressure in pressures]
+    found = logged(run_folder(f"conversion_{mode}", corner) / "command.log", names)
+    return int(found["trim"]), [int(found[f"code_{pressure}mmhg"]) for pressure in pressures]
 
 
 def ramp(corner):
@@ -181,6 +189,30 @@ def plot_codes(runs):
     save(created, "codes.png")
 
 
+def plot_ranges(ranges):
+    created, (axes, error_axes) = figure(2, [2.2, 1])
+    markers = {"fine": "o", "coarse": "s"}
+    for mode, by_corner in ranges.items():
+        pressures = conversion.MODES[mode].pressures
+        for index, (corner, (trim, simulated)) in enumerate(by_corner.items()):
+            colour = COLOURS[corner]
+            shifted = [pressure + 4 * (index - 1) for pressure in pressures]
+            axes.plot(pressures, simulated, marker=markers[mode], color=colour, markersize=4, linewidth=0.8,
+                      label=f"{mode}, {corner}, trim {trim:04b}")
+            error_axes.plot(shifted, codes.fit_errors(pressures, simulated), marker=markers[mode], color=colour,
+                            markersize=4, linewidth=0.8)
+    axes.set_ylabel("code")
+    axes.set_ylim(0, 1023)
+    axes.legend(loc="upper left", fontsize=6, ncol=2)
+    error_axes.set_ylabel("fit error (LSB)")
+    error_axes.set_ylim(-1.2, 1.2)
+    error_axes.set_xlabel("pressure (mmHg)")
+    for each in (axes, error_axes):
+        each.set_xlim(-10, 530)
+        each.grid(alpha=0.3)
+    save(created, "ranges.png")
+
+
 def plot_linearity(ramps):
     created, (inl_axes, dnl_axes) = figure(2)
     for corner, (_, clean) in ramps.items():
@@ -245,6 +277,7 @@ def main():
 
     # read every run first, so that a missing one stops the script before any picture is replaced
     runs = {corner: (*conversion_codes(corner), ramp(corner)) for corner in CORNERS}
+    ranges = {mode: {corner: range_codes(mode, corner) for corner in CORNERS} for mode in ("fine", "coarse")}
     hold, drifts = droop_traces()
     droop, difference = droop_over_temperature()
 
@@ -255,6 +288,7 @@ def main():
     matplotlib.use("Agg")
 
     plot_codes(runs)
+    plot_ranges(ranges)
     plot_linearity({corner: run[2] for corner, run in runs.items()})
     plot_droop_time(hold, drifts)
     plot_droop_temperature(droop, difference)
