@@ -2,41 +2,80 @@
 
 Jackdaw-cdc is a 10-bit successive-approximation capacitance-to-digital converter for the pressure channel of an implantable intracranial-pressure monitor, on SKY130 at transistor level. It converts at 100 S/s from a 1.1 kHz clock, on under 30 nW of analog power, from 1.62 V to 1.98 V and 0 C to 70 C.
 
-The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase from VREF, so the charge left on X is VREF times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch, whose middle node is held at VCM while the switch is off, so the off device sees almost no drain-source voltage and charge holds over the 10 ms conversion. The switch on each node is the narrowest nfet the kit draws, so that its drain junction, which sets the droop, is as small as it can be. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
+The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase, so the charge left on X is the drive's high level times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch. The switch on each node is the narrowest nfet the kit draws, so that its drain junction, which sets the droop, is as small as it can be. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
+
+While the T-switch holds, its middle node is kept at VCM, so the channel of the node device M1 stays off with its gate and source at or below ground and VCM. Because X, Y and Z are all sampled at VCM, this does not remove M1's drain-source voltage during the conversion: X swings over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against the middle node at VCM, so M1 sees up to about 0.5 V. Droop is set by M1's drain junction either way, which is why a copy with plain switches droops about as much (droop_plain). The switch's on-resistance is about 3.5 Mohm at ss_cold, near threshold, which still settles X in the 455 us sample.
+
+The converter has three full-scale ranges and an offset trim, set by the host's mode pins and described under Modes.
 
 ## Block diagram
 
 ```
-            VREF                                   VCM
-             |                                      |
+            VREF  VCM                                    VCM
+             |     |                                      |
+   fsr --[range_switch]-- vdrv, vdac                      |
+             |                                            |
    drive --[drive_switch]-- DRVS --||-- Cs (sensor, off chip)
-             |                        \            T-switch
+             |  (vdrv)                 \            T-switch
              +------------- DRVR --||-- Cr ---+---- X ----[tswitch]-- VCM
+   trim --[trim_driver]-- t2 t1 t0 tn --||----+     |
                                               |     |
    dac[9:0] --[dac_driver]-- b[9:0] --[cap_array]   +--(+)
-                                        | Y --[tswitch]-- VCM   [comparator]--> comp
+              (vdac)                    | Y --[tswitch]-- VCM   [comparator]--> comp
                                         |               Z --(-)
                               CZ --- Z -+--[tswitch]-- VCM
-   clk, rst_n, comp --> [sar_logic] --> sample, drive, compen, dac[9:0], code[9:0], valid
+   clk, rst_n, comp, fsr, trim --> [sar_logic] --> sample, drive, compen, dac[9:0], fsr, trim to cdc_core
+                                               --> code[9:0], range[1:0], valid to the host
 ```
 
 | Block | Source | Function |
 |---|---|---|
 | tswitch | xschem/tswitch.sch | purging T-switch, three minimum nfets, one minimum drain on the node |
-| cap_array | xschem/cap_array.sch | 219 MIM units of 63.8 fF and two trim units: split DAC, bridge, Cye, Cr, Coff and CZ |
+| cap_array | xschem/cap_array.sch | 257 MIM units of 63.8 fF and two trim capacitors: split DAC, bridge, Cye, Cr, Coff, eight offset-trim units on X and 128 units of CZ |
 | cdac | spice/cdac.spice, layout/cdac.tcl | cap_array with T-switches on X, Y and Z; the drawn block |
-| dac_driver | xschem/dac_driver.sch | bottom-plate inverters on VREF; a dac bit at 1 pulls its plate low |
-| drive_switch | xschem/drive_switch.sch | transmission-gate half-bridge drive, both plates swapped in one short break-before-make step |
-| comparator | xschem/comparator.sch | StrongARM latch with a set-reset output latch cleared by rst_n |
-| cdc_core | spice/cdc_core.spice | the analog macro, with kit buffers on every logic pin and MIM decoupling on VREF (10.9 pF) and VCM (1.8 pF) |
-| sar_logic | rtl/sar_logic.sv | conversion control; sample released by a falling-edge register |
+| range_switch | xschem/range_switch.sch | makes the DAC's high level vdac and the drive's high level vdrv, each VREF or VCM by the range |
+| dac_driver | xschem/dac_driver.sch | bottom-plate drivers between ground and vdac; a dac bit at 1 pulls its plate low |
+| drive_switch | xschem/drive_switch.sch | transmission-gate half-bridge drive between ground and vdrv, both plates swapped in one short break-before-make step |
+| trim_driver | xschem/trim_driver.sch | puts each group of offset-trim units on DRVS, on DRVR or on ground |
+| comparator | xschem/comparator.sch | StrongARM latch with a set-reset output latch cleared by rst_n; extra integration capacitance in the fine range |
+| cdc_core | spice/cdc_core.spice | the analog macro, with kit buffers on every logic pin and MIM decoupling on VREF (10.9 pF), VCM (1.8 pF), vdrv (3.6 pF) and vdac (1.8 pF) |
+| sar_logic | rtl/sar_logic.sv | conversion control and the mode registers; sample released by a falling-edge register |
 | flow | flow/ | sar_logic through the kit's stock OpenROAD flow (sky130hd), timed at the slow and fast library corners |
 
 The start vector is dac[9:0] = 0000010000, which leaves the plate of LSB-side bit 4 low while sampling (plates b[9:0] = 1111101111). Y then stays between VCM - 15/64 VREF and VCM + 16/64 VREF.
 
+Every pfet that passes VREF, VCM or a level taken from them (DRVS, DRVR, vdac, vdrv, a plate) has its n-well on VREF. VCM is derived from VREF and never above it, so no power-up order and no range can forward bias one of those junctions.
+
+## Modes
+
+sar_logic takes the mode pins on the rising edge that starts a sample and drives cdc_core only from those registers, so a write takes effect from the next sample and never moves a plate while X holds its charge. Every code leaves tagged with the range it was converted in. A conversion runs back to back with the next, and a pin that changes within about 1 us of that edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next sample starts.
+
+| Port of sar_logic | Direction | Function |
+|---|---|---|
+| fsr[1:0] | input | range: 00 base, 01 fine, 10 coarse; 11 behaves as 00 |
+| trim[3:0] | input | offset trim, offset binary: the window moves by trim - 8 steps, and 1000 is no shift |
+| range[1:0] | output | range of the code that valid marks |
+| core_fsr[1:0], core_trim[3:0] | output | the registered mode, to the pins fsr1, fsr0 and trim3 to trim0 of cdc_core |
+
+After reset the registers hold fsr = 00 and trim = 1000, and the first conversion after a reset released while the clock is high runs in that mode. A reset released while the clock is low lets the first conversion take the pins.
+
+The range scales the charge that the DAC and the drive put on X against each other, with no new unit. range_switch makes two rails. vdac is the DAC plates' high level and vdrv the high level of the drive (DRVS and DRVR, and so of the sensor, Cr, Coff and the trim units). VCM is half of VREF, so each range scales the code by exactly 2 and the code stays ratiometric.
+
+| Range | fsr | vdac | vdrv | Window | Pressure window | Codes per mmHg at tt | Trim step | Target code at 0 mmHg |
+|---|---|---|---|---|---|---|---|---|
+| base | 00 | VREF | VREF | 2.04 pF | 0 to 520 mmHg | 1.05 | 32 codes | 200, or trim = 1000 |
+| fine | 01 | VCM | VREF | 1.02 pF | 0 to 260 mmHg | 2.1 | 64 codes | 220 |
+| coarse | 10 | VREF | VCM | 4.08 pF | 0 to 520 mmHg | 0.52 | 16 codes | 350 |
+
+The fine range halves one LSB of charge at X, so the comparator noise and the droop in LSB double. The comparator joins about 1 pF of MIM integration capacitance to each of its drains in the fine range, which lengthens the integration window about sixfold and brings its noise to about 0.1 mV rms (an estimate from .noise), and CZ carries 128 units so that Z droops no more than X. In the base and coarse ranges those capacitors are held at VDDA, off the drains.
+
+The offset trim moves the window in steps of one unit C0 times the drive's high level, which is 32 base codes. Eight units on X are switched by trim_driver in groups of four (t2), two (t1), one (t0) and one (tn). Group tk sits on DRVS when trim[3] and trim[k] are both set, on DRVR when both are clear, and on ground otherwise, and tn sits on DRVR when trim[3] is clear. A unit on DRVS adds charge as the sensor does and one on DRVR takes it away as Cr does, so the step is exactly trim - 8 units. At trim = 1000 every unit sits on ground, which gives the window of the base mode, and the units add the same capacitance to X at every code.
+
+The host knows one pressure well, 0 mmHg at zeroing. It picks the trim there once per part and range, as the code nearest the range's target, and then fits a straight line through the codes at two known pressures as in the base mode. The range benches do the same: a trim search at 0 mmHg at each corner, then five conversions over the range's pressure window, fitted through the end points. In the coarse range the trim moves the code by at most 112 codes upward, so the target of 350 is out of reach and the search ends at trim = 1111.
+
 ## Layout
 
-The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in Magic from the kit's own generators, with `make layout`. The 219 units and two trim units sit on an 8.56 um by 11.2 um grid, in a ring of dummy units tied to vss: six rows of CZ, four rows of the X side and four rows of the Y side. The bit groups of each side are placed in point-symmetric pairs, so each group's centroid is at the centre of its region. Bottom plates are routed on metal2 over a grounded metal1 shield. The top plates of X and Z reach metal4 channels below their rows and those of Y a channel above, every channel over a grounded metal3 strip, and a grounded metal4 strip separates the X and Y rows. The node switch on X, Y and Z is the generator's 0.42/0.15 um nfet with its outer drain on the node. `make plots` redraws the plot below from the built layout.
+The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in Magic from the kit's own generators, with `make layout`. The 257 units and two trim capacitors sit on an 8.56 um by 11.2 um grid, in a ring of dummy units tied to vss: eight rows of CZ, five rows of the X side and four rows of the Y side. The bit groups of each side are placed in point-symmetric pairs, so each group's centroid is at the centre of its region. The offset-trim groups t2 and t1 sit in point-symmetric pairs in the X rows and t0 and tn pair with each other beside the centre, with dummies in the X rows' spare places. Bottom plates are routed on metal2 over a grounded metal1 shield, on twelve tracks under each X row. The top plates of X and Z reach metal4 channels below their rows and those of Y a channel above, every channel over a grounded metal3 strip, and a grounded metal4 strip separates the X and Y rows. The node switch on X, Y and Z is the generator's 0.42/0.15 um nfet with its outer drain on the node. `make plots` redraws the plot below from the built layout.
 
 ![cdac layout](doc/cdac_layout.png)
 
