@@ -51,6 +51,9 @@ Spurious latch flips
 Idle integration capacitors
    The comparator's switched integration capacitors for the fine range first hung on their pfet switches alone in the base range. With the drains held, as in the model's noise deck, that node floated between two leakages below gmin and the operating point failed with a singular matrix. A 0.42/0.5 um pfet now holds each idle capacitor at vdda, which also means it joins its drain without a step when the fine range is selected.
 
+Droop run stalled at 0 C by the idle integration capacitors
+   With each idle capacitor between its node and vss, held at vdda through its 0.42/0.5 um pfet, the droop deck at ff and 0 C took steps of about 0.5 us through the whole 101 ms hold under signoff's ngspice settings, and had not finished after 17 minutes, where it had taken seconds before. The node rang at the 1e-13 V level. Each capacitor's far plate now sits on vdda, so the pfet shorts it in the base and coarse ranges, and the same run takes 13 s. In the fine range the capacitor still loads its drain against an AC ground.
+
 T-switch and array
 ------------------
 
