@@ -10,9 +10,9 @@ The pressure sensor is bonded on the die and forms a half-bridge with an on-chip
 
 A split capacitive DAC of five MSB bits on X and five LSB bits on a node Y, joined by a bridge capacitor, then removes that charge one bit at a time. Each DAC plate is driven from VREF by an inverter, and a DAC bit at 1 pulls its plate to ground. A StrongARM comparator compares X with a second node Z, which is sampled with X and carries CZ (96 units, close to the capacitance of X), so the comparator's kickback moves both inputs alike. The code depends only on capacitance ratios and is ratiometric to VREF.
 
-X, Y and Z are each sampled to VCM through a purging T-switch. While the switch is off, its middle node is held at VCM, so the off device sees almost no drain-source voltage and the held charge changes only by the leakage of one minimum drain junction over the 10 ms conversion.
+X, Y and Z are each sampled to VCM through a purging T-switch. While the switch holds, its middle node is kept at VCM and the node device's gate at ground, so the node device's channel stays off. Its drain still sees the node's swing during a conversion (X over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against VCM), and the held charge changes by the leakage of its one minimum drain junction over the 10 ms conversion, as much as with a plain switch. The switch's on-resistance is about 3.5 Mohm at ss_cold, which still settles X within the 455 us sample.
 
-The code rises with pressure, by about one code per mmHg. The sensor's base capacitance, the gain of the array and the comparator offset vary from part to part, so the host converts codes to pressure with a two-point fit. The straight line through the codes at two known pressures (0 and 520 mmHg in every figure here) is taken as the transfer function.
+The code rises with pressure, by about one code per mmHg in the base range. Two more ranges scale the code by two either way, and an offset trim moves the window (see Ranges and offset trim). The sensor's base capacitance, the gain of the array and the comparator offset vary from part to part, so the host converts codes to pressure with a two-point fit. The straight line through the codes at two known pressures (0 and 520 mmHg in every figure here) is taken as the transfer function.
 
 Block diagram
 -------------
@@ -47,22 +47,26 @@ Block diagram
    * - Block
      - Function
    * - drive_switch
-     - Transmission gates that drive DRVS and DRVR in antiphase between VREF and ground, both swapped in one short break-before-make step
+     - Transmission gates that drive DRVS and DRVR in antiphase between vdrv and ground, both swapped in one short break-before-make step
+   * - range_switch
+     - Makes the DAC's high level vdac and the drive's high level vdrv, each VREF or VCM by the range
    * - cap_array
-     - 219 MIM units of 63.8 fF and two trim units, which make the split DAC, the bridge, Cye on Y, Cr on DRVR, Coff on DRVS and CZ on Z
+     - 257 MIM units of 63.8 fF and two trim capacitors, which make the split DAC, the bridge, Cye on Y, Cr on DRVR, Coff on DRVS, eight offset-trim units on X and CZ (128 units) on Z
+   * - trim_driver
+     - Puts each group of offset-trim units on DRVS, on DRVR or on ground
    * - tswitch
      - Purging T-switch of three minimum nfets, one on each of X, Y and Z
    * - dac_driver
-     - Bottom-plate inverters supplied from VREF
+     - Bottom-plate drivers between ground and vdac, with an nfet beside each pfet pull-up so that a plate reaches VCM
    * - comparator
-     - StrongARM latch with a set-reset output latch that holds the decision between strobes and is cleared by rst_n
+     - StrongARM latch with a set-reset output latch that holds the decision between strobes and is cleared by rst_n. In the fine range about 1 pF of MIM joins each drain, which lowers the noise
    * - sar_logic
-     - Conversion control
+     - Conversion control and the mode registers
 
 Pins of cdc_core
 ----------------
 
-Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. VREF carries 10.9 pF and VCM 1.8 pF of MIM decoupling inside the macro.
+Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macro VREF carries 10.9 pF of MIM decoupling, VCM 1.8 pF, vdrv 3.6 pF and vdac 1.8 pF. Every pfet that passes VREF, VCM or a level taken from them has its n-well on VREF, so no power-up order and no range can forward bias it, provided that VCM is never above VREF.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +80,7 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. VREF carries 10
      - Comparator input X and the sensor's electrode on it. It floats during a conversion and carries no ESD structure.
    * - drvs
      - analog output
-     - Drive of the sensor's other plate, at ground while sampling and at VREF from cycle 1 to cycle 10
+     - Drive of the sensor's other plate, at ground while sampling and at the drive's high level (VREF, or VCM in the coarse range) from cycle 1 to cycle 10
    * - clk
      - input
      - Conversion clock, 1.1 kHz. The comparator evaluates while clk is low and compen is high.
@@ -95,6 +99,12 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. VREF carries 10
    * - dac9 to dac0
      - input
      - DAC bits, dac9 the MSB. A bit at 1 pulls its plate to ground.
+   * - fsr1, fsr0
+     - input
+     - Range from the mode register: 00 base, 01 fine (DAC plates to VCM), 10 coarse (drive to VCM)
+   * - trim3 to trim0
+     - input
+     - Offset trim from the mode register, offset binary, 1000 for no shift
    * - comp
      - output
      - Comparator decision, high when X was above Z at the last strobe, held until the next strobe
@@ -114,7 +124,7 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. VREF carries 10
      - ground
      - Common ground
 
-The host reads two outputs of sar_logic.
+The host writes two mode inputs of sar_logic and reads three outputs.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +133,21 @@ The host reads two outputs of sar_logic.
    * - Port
      - Type
      - Function
+   * - fsr[1:0]
+     - input
+     - Range: 00 base, 01 fine, 10 coarse, and 11 behaves as 00
+   * - trim[3:0]
+     - input
+     - Offset trim: the window moves by trim - 8 steps, and 1000 is no shift
    * - code[9:0]
      - output
      - Result of the last conversion, held until the next one ends
    * - valid
      - output
      - High for one clock period after each conversion, from the rising edge that registers the code
+   * - range[1:0]
+     - output
+     - Range that the code was converted in, registered with it
 
 Timing
 ------
@@ -157,6 +176,83 @@ The start vector leaves the plate of bit 4 low while sampling, so Y stays within
 sample falls only on a falling edge and never pulses at the rising edge of cycle 1, where the drive swaps. compen changes only on rising edges, so the comparator is never strobed in cycle 0, when an evaluation would store its kickback on X and Z.
 
 rst_n must be asserted once after power-up. While it is low, the logic holds cycle 0 with sample asserted, drive and compen low, the DAC at its start vector, code at 0 and valid low, and the comparator's output latch is cleared. The first conversion starts on the first rising edge after a falling edge with rst_n high. If rst_n is released while clk is low, sampling therefore lasts one period longer.
+
+Ranges and offset trim
+----------------------
+
+sar_logic registers fsr[1:0] and trim[3:0] on the rising edge that starts a sample, which is the cycle 0 edge that also registers the previous code, or the first rising edge after rst_n is released while clk is low. cdc_core is driven only from those registers, so a write takes effect from the next sample and never moves a plate while X holds its charge. The registers reset to fsr = 00 and trim = 1000. Each code leaves with range[1:0], the range it was converted in. A pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
+
+The range sets the high level of the DAC plates (vdac) and of the drive (vdrv). VCM is half of VREF, so each range scales the code by exactly 2 against the base range, and the code stays ratiometric to VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 10 14 18 14 16
+
+   * - Range
+     - fsr
+     - vdac
+     - vdrv
+     - Window
+     - Pressure window
+     - Trim step
+     - Trim target at 0 mmHg
+   * - base
+     - 00
+     - VREF
+     - VREF
+     - 2.04 pF
+     - 0 to 520 mmHg
+     - 32 codes
+     - about 200, or trim = 1000
+   * - fine
+     - 01
+     - VCM
+     - VREF
+     - 1.02 pF
+     - 0 to 260 mmHg
+     - 64 codes
+     - 220
+   * - coarse
+     - 10
+     - VREF
+     - VCM
+     - 4.08 pF
+     - 0 to 520 mmHg
+     - 16 codes
+     - 350, out of reach (trim = 1111)
+
+In the fine range one LSB of charge at X halves, so comparator noise and droop double in LSB. The comparator then joins about 1 pF of MIM to each of its drains, which stretches the integration window about sixfold and lowers its noise to about 0.1 mV rms, an estimate from .noise. In the other ranges those capacitors are shorted to VDDA, off the drains. CZ carries 128 units, so Z droops no more than X in the fine range.
+
+The offset trim moves charge in steps of one unit C0 times the drive's high level. That is 32 codes in the base range, 64 in the fine range and 16 in the coarse range, because the trim units follow the drive. Eight units on X are switched by trim_driver in four groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 38 38
+
+   * - Group
+     - Units
+     - On DRVS (adds charge as the sensor does)
+     - On DRVR (removes charge as Cr does)
+   * - t2
+     - 4
+     - trim[3] = 1 and trim[2] = 1
+     - trim[3] = 0 and trim[2] = 0
+   * - t1
+     - 2
+     - trim[3] = 1 and trim[1] = 1
+     - trim[3] = 0 and trim[1] = 0
+   * - t0
+     - 1
+     - trim[3] = 1 and trim[0] = 1
+     - trim[3] = 0 and trim[0] = 0
+   * - tn
+     - 1
+     - never
+     - trim[3] = 0
+
+A group that is on neither drive sits on ground. The shift is exactly trim - 8 units, from -8 to +7, and at trim = 1000 every unit sits on ground, which gives the base mode's window. The units load X alike at every code, so C_X does not change with the trim.
+
+The host calibrates each part once per range at zeroing, where the pressure is known to be 0 mmHg. It converts at 0 mmHg, picks the trim whose code lies nearest the range's target, and then takes the codes at two known pressures for the two-point fit of that range. The range testbenches do the same: a trim search at 0 mmHg, which follows the step that each code suggests over at most four conversions, then five conversions over the range's pressure window, fitted through the end points. In the coarse range the trim can raise the code by at most 112 codes, so the target of 350 is out of reach at every corner and the search ends at trim = 1111.
 
 Operating conditions
 --------------------
