@@ -4,7 +4,7 @@ Jackdaw-cdc is a 10-bit successive-approximation capacitance-to-digital converte
 
 The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase, so the charge left on X is the drive's high level times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch. The switch on each node is the narrowest nfet the kit draws, so that its drain junction, which sets the droop, is as small as it can be. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
 
-While the T-switch holds, its middle node is kept at VCM, so the channel of the node device M1 stays off with its gate and source at or below ground and VCM. Because X, Y and Z are all sampled at VCM, this does not remove M1's drain-source voltage during the conversion: X swings over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against the middle node at VCM, so M1 sees up to about 0.5 V. Droop is set by M1's drain junction either way, which is why a copy with plain switches droops about as much (droop_plain). The switch's on-resistance is about 3.5 Mohm at ss_cold, near threshold, which still settles X in the 455 us sample.
+While the T-switch holds, its middle node is kept at VCM and the gate of the node device M1 at ground, so M1's channel stays off. Because X, Y and Z are all sampled at VCM, this does not remove M1's drain-source voltage during the conversion: X swings over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against the middle node at VCM, so M1 sees up to about 0.5 V. Droop is set by M1's drain junction either way, which is why a copy with plain switches droops about as much (droop_plain). The switch's on-resistance is about 3.5 Mohm at ss_cold, near threshold, which still settles X in the 455 us sample.
 
 The converter has three full-scale ranges and an offset trim, set by the host's mode pins and described under Modes.
 
