@@ -131,7 +131,7 @@ The first circuit that converted at every corner was read as netlists, benches a
    * - CR5
      - The comparator and offset benches held the inputs through 10 kohm, clocked at 1 MHz and bypassed the strobe gate. The droop bench left the comparator's gates off X and Z.
      - minor
-     - The comparator and offset benches drive the whole macro, so X and Z float on the real array and the strobe passes the and2b gate. The offset bench runs at a 4 us period. One run of the same 20 mismatch samples at 1.1 kHz, made with ``signoff sim`` on the schematic array at the commit that introduced the testbench, gave every trip point within 0.08 mV of the 4 us run (sigma 1.519 mV against 1.512 mV). The droop bench hangs the comparator on X and Z.
+     - The comparator and offset benches drive the whole macro, so X and Z float on the real array and the strobe passes the and2b gate. The offset bench runs at a 4 us period. One run of the same 20 mismatch samples at 1.1 kHz, made with ``signoff sim`` on the schematic array at the commit that introduced the testbench, gave every trip point within 0.08 mV of the 4 us run (sigma 1.519 mV against 1.512 mV). Those 20 samples are one draw: ngspice draws mismatch in netlist order, so when later changes moved devices ahead of the comparator, the same seeds gave 2.60 mV (LR7). The droop bench hangs the comparator on X and Z.
      - comparator, offset and droop benches
    * - CR6
      - During the break-before-make gap both plates floated, and DRVS was pulled to -0.29 V and +2.10 V for about 12 ns, forward biasing the drive switch's drains by 0.3 V.
