@@ -99,7 +99,7 @@ vthreshold threshold 0 {vdd/2}
 + v(x520mmhg_fine.x) v(x520mmhg_fine.xcore.z) v(x520mmhg_fine.xcore.strobe) v(x520mmhg_fine.comp) v(x520mmhg_fine.vref) v(x520mmhg_fine.vcm) i(v.x520mmhg_fine.vvdda)
 + v(threshold)
 * a 2 us step let the output latch of a fine-range copy flip within one step at a strobe edge
-.tran 10n {4*period} 0 0.5u
+.tran 1n {4*period} 0 0.5u
 
 .control
 set num_threads=1
