@@ -55,7 +55,7 @@ Droop run stalled at 0 C by the idle integration capacitors
    With each idle capacitor between its node and vss, held at vdda through its 0.42/0.5 um pfet, the droop deck at ff and 0 C took steps of about 0.5 us through the whole 101 ms hold under signoff's ngspice settings, and had not finished after 17 minutes, where it had taken seconds before. The node rang at the 1e-13 V level. Each capacitor's far plate now sits on vdda, so the pfet shorts it in the base and coarse ranges, and the same run takes 13 s. In the fine range the capacitor still loads its drain against an AC ground.
 
 Comparator testbench stalled by the first time step
-   Once trim_driver sat in the macro, the comparator testbench, which started its transient with a 10 ns print step, had not passed 1 us after a minute and did not finish in 30 minutes, while the same deck without trim_driver ran 0.3 periods in 9 s. Runs to 0.2 us and 0.7 us finished in seconds, and with a 1 ns print step the whole four-period run takes 173 s at tt. The cause inside ngspice was not found. The deck now uses the 1 ns print step of the block benches. The decode of trim_driver also had stack nodes that rested between two leakages (0.44 V and 1.48 V at trim = 1000); a device beside each stack now drives its node to a rail whenever the series device next to it is off, although that alone did not clear the stall.
+   Once trim_driver sat in the macro, the comparator testbench, which started its transient with a 10 ns print step, had not passed 1 us after a minute and did not finish in 30 minutes, while the same deck without trim_driver ran 0.3 periods in 9 s. Runs to 0.2 us and 0.7 us finished in seconds, and with a 1 ns print step the whole four-period run takes 173 s at tt. The cause inside ngspice was not found. The deck now uses the 1 ns print step of the block benches. The decode of trim_driver has stack nodes that rest between two leakages (0.44 V and 1.48 V at trim = 1000). A device beside each stack that drove its node to a rail did not clear this stall, and it slowed a coarse-range conversion at tt from 41 s to 458 s, so it was taken out again.
 
 T-switch and array
 ------------------
