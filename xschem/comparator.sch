@@ -185,12 +185,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 90 0 0 {name=CFINE[1:0] model=cap_mim_m3_1
 T {fine range: about 1 pF more on each drain stretches the window
 from 8.6 to 55 ns at tt, so the noise falls to 0.09 to 0.12 mV rms
 (a .noise estimate) for the halved LSB} 160 140 0 0 0.2 0.2 {}
-N 500 120 500 400 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 80 0 0 {name=MFINEHOLD[1:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {discharges the idle capacitors outside the fine range, so they
-never float; they charge from the precharge once, in the sample
-that selects the fine range, while the comparator is held off} 160 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 80 0 0 {name=l46 lab=fine_n}
-C {lab_pin.sym} 400 50 0 1 {name=l47 lab=extra_p,extra_n}
-C {lab_pin.sym} 400 80 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 400 110 0 1 {name=l49 lab=vss}
+N 500 120 500 140 {lab=vdda}
+C {lab_pin.sym} 500 140 0 1 {name=l50 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 380 80 0 0 {name=MFINEHOLD[1:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {shorts the idle capacitors to vdda in the base range,
+so they never float and join the drains without a step;
+their far plates sit on vdda, because a charged capacitor held
+through this pfet cut ngspice's steps to 0.5 us at 0 C} 160 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 80 0 0 {name=l46 lab=fine}
+C {lab_pin.sym} 400 50 0 1 {name=l47 lab=vdda}
+C {lab_pin.sym} 400 80 0 1 {name=l48 lab=vdda}
+C {lab_pin.sym} 400 110 0 1 {name=l49 lab=extra_p,extra_n}
