@@ -51,8 +51,8 @@ Spurious latch flips
 Idle integration capacitors
    The comparator's switched integration capacitors for the fine range first hung on their pfet switches alone in the base range. With the drains held, as in the model's noise deck, that node floated between two leakages below gmin and the operating point failed with a singular matrix. A 0.42/0.5 um pfet now holds each idle capacitor at vdda, which also means it joins its drain without a step when the fine range is selected.
 
-Droop run stalled at 0 C by the idle integration capacitors
-   With each idle capacitor between its node and vss, held at vdda through its 0.42/0.5 um pfet, the droop deck at ff and 0 C took steps of about 0.5 us through the whole 101 ms hold under signoff's ngspice settings, and had not finished after 17 minutes, where it had taken seconds before. The node rang at the 1e-13 V level. Each capacitor's far plate now sits on vdda, so the pfet shorts it in the base and coarse ranges, and the same run takes 13 s. In the fine range the capacitor still loads its drain against an AC ground.
+Idle integration capacitors and ngspice stalls
+   With each idle capacitor between its node and vss, held at vdda through its 0.42/0.5 um pfet, the droop deck at ff and 0 C took steps of about 0.5 us through the whole 101 ms hold under signoff's ngspice settings and had not finished after 17 minutes, where it had taken seconds before. The node rang at the 1e-13 V level. Each capacitor's far plate now sits on vdda, so the pfet shorts it outside the fine range, and the same run takes 13 s. In the fine range the capacitor loads its drain against an AC ground as before. With this circuit the fine range's trip search stalled in one mismatch sample of a planted-fault copy, at a decision 3 mV from the threshold, while every run without mismatch finished. A third circuit, with the capacitors on vss and an nfet discharging them outside the fine range, cleared both stalls but slowed the comparator testbench from 3 minutes to more than 8, so it was dropped. The model now runs the fine range's trip search only in the run without mismatch, where code_noise_fine is judged. The cause inside ngspice was not found.
 
 Comparator testbench stalled by the first time step
    Once trim_driver sat in the macro, the comparator testbench, which started its transient with a 10 ns print step, had not passed 1 us after a minute and did not finish in 30 minutes, while the same deck without trim_driver ran 0.3 periods in 9 s. Runs to 0.2 us and 0.7 us finished in seconds, and with a 1 ns print step the whole four-period run takes 173 s at tt. The cause inside ngspice was not found. The deck now uses the 1 ns print step of the block benches. The decode of trim_driver has stack nodes that rest between two leakages (0.44 V and 1.48 V at trim = 1000). A device beside each stack that drove its node to a rail did not clear this stall, and it slowed a coarse-range conversion at tt from 41 s to 458 s, so it was taken out again.

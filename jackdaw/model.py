@@ -18,6 +18,7 @@ follows DRVS, follows DRVR or stays at ground, as the trim code selects.
 import math
 import os
 import random
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -508,44 +509,54 @@ def main():
     folder = Path(given["SIGNOFF_DIR"]) / "model"
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
-    # the fine range's comparator setting has its own trip search beside the base range's block runs
+    # The fine range's comparator setting has its own trip search beside the base range's block
+    # runs. It is left out of the mismatch samples, where no fine-range row is judged, because
+    # there one sample's search stalled ngspice at a decision far from the threshold.
+    sampled = mismatch_drawn(Path(given["SIGNOFF_HEADER"]).read_text(errors="replace"))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fine_trip = pool.submit(run_trip, folder / "trip_fine", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"], True)
+        if not sampled:
+            fine_trip = pool.submit(run_trip, folder / "trip_fine", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"], True)
         converter = from_environment(folder)
-        comparator, log = comparator_from(fine_trip.result(), folder / "noise.txt")
-    fine = replace(converter, comparator=comparator, fsr=FINE, log=log)
-    fine = replace(fine, trim=nearest_trim(fine, FINE_TARGET))
+        ranges = {"": converter}
+        if not sampled:
+            comparator, log = comparator_from(fine_trip.result(), folder / "noise.txt")
+            fine = replace(converter, comparator=comparator, fsr=FINE, log=log)
+            ranges["fine_"] = replace(fine, trim=nearest_trim(fine, FINE_TARGET))
 
-    for line in describe(converter):
-        print(line)
-    for line in describe(fine):
-        print(f"fine_{line}" if not line.startswith("#") else line)
+    for name, each in ranges.items():
+        for line in describe(each):
+            print(f"{name}{line}" if not line.startswith("#") else line)
     print("# comparator_noise_uv is an estimate from .noise over the integration window; ngspice devices are silent in transient")
+    if sampled:
+        print("# mismatch sample: the fine range is characterised in the run without mismatch only")
 
-    base_figures = characterise(converter, seed, folder / "ramp.csv")
-    fine_figures = characterise(fine, seed, folder / "ramp_fine.csv")
-    low, high = converter.window
-    print(f"ramp_points = {base_figures['ramp_points']}")
-    print(f"code_{low}mmhg = {base_figures['code_low']}")
-    print(f"code_{high}mmhg = {base_figures['code_high']}")
-    low, high = fine.window
-    print(f"fine_ramp_points = {fine_figures['ramp_points']}")
-    print(f"fine_code_{low}mmhg = {fine_figures['code_low']}")
-    print(f"fine_code_{high}mmhg = {fine_figures['code_high']}")
+    figures = {name: characterise(each, seed, folder / f"ramp{'_fine' if name else ''}.csv") for name, each in ranges.items()}
+    for name, each in ranges.items():
+        low, high = each.window
+        print(f"{name}ramp_points = {figures[name]['ramp_points']}")
+        print(f"{name}code_{low}mmhg = {figures[name]['code_low']}")
+        print(f"{name}code_{high}mmhg = {figures[name]['code_high']}")
 
     for temperature, leakage in sorted(converter.leakage_by_temperature.items()):
-        for name, each in (("", converter), ("fine_", fine)):
+        for name, each in ranges.items():
             held = replace(each, leakage=leakage, temperature=temperature)
             print(f"{name}droop_xz_{temperature}c_lsb = {held.droop_lsb(each.window[1]):.4f}")
             print(f"{name}droop_xz_10sps_{temperature}c_lsb = {held.droop_lsb(each.window[1], 10 * BITS):.4f}")
 
-    print(f"inl_lsb = {base_figures['inl_lsb']:.4f}")
-    print(f"dnl_lsb = {base_figures['dnl_lsb']:.4f}")
-    print(f"inl_fine_lsb = {fine_figures['inl_lsb']:.4f}")
-    print(f"dnl_fine_lsb = {fine_figures['dnl_lsb']:.4f}")
     print("# code noise includes quantization and rests on the comparator noise estimate from .noise")
-    print(f"code_noise_lsb = {base_figures['code_noise_lsb']:.4f}")
-    print(f"code_noise_fine_lsb = {fine_figures['code_noise_lsb']:.4f}")
+    for name, each in ranges.items():
+        suffix = "_fine" if name else ""
+        print(f"inl{suffix}_lsb = {figures[name]['inl_lsb']:.4f}")
+        print(f"dnl{suffix}_lsb = {figures[name]['dnl_lsb']:.4f}")
+        print(f"code_noise{suffix}_lsb = {figures[name]['code_noise_lsb']:.4f}")
+
+
+def mismatch_drawn(header):
+    """Whether the simulator header that signoff writes draws device mismatch."""
+    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)", header, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ngspice.SimulationError("the simulator header sets MC_MM_SWITCH once, or not at all")
+    return found[0] == "1"
 
 
 if __name__ == "__main__":

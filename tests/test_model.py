@@ -227,3 +227,17 @@ def test_bisection_fails_on_a_bracket_without_the_transition(low, high):
     from jackdaw import carries
     with pytest.raises(ValueError):
         carries.bisect(lambda pressure: int(pressure * 2), 7, low, high, 30)
+
+
+# mismatch samples
+
+@pytest.mark.parametrize("header, expected", [(".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n", True),
+                                              (".param MC_PR_SWITCH=0\n.param MC_MM_SWITCH=0\n", False)])
+def test_header_tells_a_mismatch_sample(header, expected):
+    assert model.mismatch_drawn(header) is expected
+
+
+@pytest.mark.parametrize("header", ["", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n"])
+def test_header_without_one_mismatch_switch_fails(header):
+    with pytest.raises(ngspice.SimulationError):
+        model.mismatch_drawn(header)
