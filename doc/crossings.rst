@@ -87,3 +87,8 @@ The last run was made after the drawn array, the decoupling and the new drive sw
 The first attempt of this run stalled. At ss_cold_cap_low the conversion at 130 mmHg ran for more than 15 minutes, because a stack node in the drive switch's non-overlap gates floated between two leakages below gmin once those gates were shortened to 0.5 um. The pinning pfet on each stack node was widened to 2/0.15 um, the same conversion now takes 16 s, and the run above was made after that change. The case is kept in ``make crossings``.
 
 No block misses a row at these corners. The droop is largest at low supply, where VREF and so the LSB step are smallest, and the droop over 100 ms (a stretch row) reaches 3.1 LSB there at 70 C. The codes follow the passives and not the transistors, because the half-bridge is ratiometric: ss_cold_cap_low converts like ff_hot, and ff_hot_cap_high like ss_cold. On the extracted array every unit reads about 5.5 % large (Contact coupling in the extraction in the design failures), so the codes with high passives sit low, 27 codes above zero at 0 mmHg. ``make crossings`` still ends with an error, because the conversion bench prints no model_agreement figure until the model exists.
+
+Ranges and trim
+---------------
+
+After the full-scale ranges and the offset trim were added, ``make crossings`` was run again at commit 7283adc. The T-switch bench ran at all three crossings. The comparator testbench ran at ff_hot_low_supply and ff_hot_cap_high, and at ss_cold_cap_low ngspice stopped with "Timestep too small", so the loop ended there and the drive switch, DAC driver and conversion benches were not rerun at the crossings. The droop bench was then run alone at ff_hot_low_supply: droop 0.253 LSB (met), droop in the fine range 0.506 LSB (over the 0.5 LSB limit), droop over 100 ms 2.53 LSB. The fine range's conversion at that crossing was started and had not finished when these results were written. The comparator stall, the fine-range droop at low supply and the missing runs stand in signoff/pending.
