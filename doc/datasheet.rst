@@ -292,7 +292,7 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Every figure comes from the CI run of commit 459080c (``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. The comparator delay comes from ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot`` at commit 955671f, whose circuits are those of 459080c.
+The table below has not been redrawn since the ranges and the offset trim were added. It gives the base range from the CI run of commit 459080c, before CZ grew to 128 units and the trim units, the range switch and the fine range's integration capacitors were added. The README's Results give every range from the CI run of commit 7283adc, which is the current circuit. Limits are the specification's. Every figure in the table comes from the CI run of commit 459080c (``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. The comparator delay comes from ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot`` at commit 955671f, whose circuits are those of 459080c.
 
 Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow.
 
