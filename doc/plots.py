@@ -157,6 +157,20 @@ def save(created, name):
     print(f"doc/{name}")
 
 
+def finish_codes(created, axes, error_axes, name, **legend):
+    """Labels and limits shared by the plots of codes and fit errors against pressure."""
+    axes.set_ylabel("code")
+    axes.set_ylim(0, 1023)
+    axes.legend(loc="upper left", **legend)
+    error_axes.set_ylabel("fit error (LSB)")
+    error_axes.set_ylim(-1.2, 1.2)
+    error_axes.set_xlabel("pressure (mmHg)")
+    for each in (axes, error_axes):
+        each.set_xlim(-10, 530)
+        each.grid(alpha=0.3)
+    save(created, name)
+
+
 def plot_codes(runs):
     created, (axes, error_axes) = figure(2, [2.2, 1])
     pressures_mmhg = codes.PRESSURES_MMHG
@@ -177,16 +191,7 @@ def plot_codes(runs):
     axes.plot([], [], color="grey", linewidth=0.8, alpha=0.5, label="model ramp")
     axes.plot([], [], "x", color="black", markersize=5, label="model at the five pressures")
     axes.plot([], [], color="grey", linewidth=0.8, linestyle="--", label="two-point fit")
-    axes.set_ylabel("code")
-    axes.set_ylim(0, 1023)
-    axes.legend(loc="upper left", fontsize=7)
-    error_axes.set_ylabel("fit error (LSB)")
-    error_axes.set_ylim(-1.2, 1.2)
-    error_axes.set_xlabel("pressure (mmHg)")
-    for each in (axes, error_axes):
-        each.set_xlim(-10, 530)
-        each.grid(alpha=0.3)
-    save(created, "codes.png")
+    finish_codes(created, axes, error_axes, "codes.png", fontsize=7)
 
 
 def plot_ranges(ranges):
@@ -201,16 +206,7 @@ def plot_ranges(ranges):
                       label=f"{mode}, {corner}, trim {trim:04b}")
             error_axes.plot(shifted, codes.fit_errors(pressures, simulated), marker=markers[mode], color=colour,
                             markersize=4, linewidth=0.8)
-    axes.set_ylabel("code")
-    axes.set_ylim(0, 1023)
-    axes.legend(loc="upper left", fontsize=6, ncol=2)
-    error_axes.set_ylabel("fit error (LSB)")
-    error_axes.set_ylim(-1.2, 1.2)
-    error_axes.set_xlabel("pressure (mmHg)")
-    for each in (axes, error_axes):
-        each.set_xlim(-10, 530)
-        each.grid(alpha=0.3)
-    save(created, "ranges.png")
+    finish_codes(created, axes, error_axes, "ranges.png", fontsize=6, ncol=2)
 
 
 def plot_linearity(ramps):

@@ -555,7 +555,7 @@ def mismatch_drawn(header):
     """Whether the simulator header that signoff writes draws device mismatch."""
     found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)", header, flags=re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
-        raise ngspice.SimulationError("the simulator header sets MC_MM_SWITCH once, or not at all")
+        raise ngspice.SimulationError(f"the simulator header sets MC_MM_SWITCH {len(found)} times, where it must set it once")
     return found[0] == "1"
 
 
