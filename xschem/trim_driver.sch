@@ -230,3 +230,22 @@ C {lab_pin.sym} 3340 100 0 0 {name=l73 lab=t0}
 C {iopin.sym} 3400 140 0 0 {name=p13 lab=tn}
 N 3340 140 3400 140 {lab=tn}
 C {lab_pin.sym} 3340 140 0 0 {name=l74 lab=tn}
+C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=M26[2:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 160 0 0 {name=l75 lab=trim2,trim1,trim0}
+C {lab_pin.sym} 320 130 0 1 {name=l76 lab=vdda}
+C {lab_pin.sym} 320 160 0 1 {name=l77 lab=vdda}
+C {lab_pin.sym} 320 190 0 1 {name=l78 lab=nand_mid2,nand_mid1,nand_mid0}
+T {drives the stack node high whenever M8 is off,
+so it never rests between two leakages} 160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -160 0 0 {name=M27[2:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 -160 0 0 {name=l79 lab=trim3}
+C {lab_pin.sym} 1140 -190 0 1 {name=l80 lab=nor_mid2,nor_mid1,nor_mid0}
+C {lab_pin.sym} 1140 -160 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1140 -130 0 1 {name=l82 lab=vss}
+T {drives the stack node low whenever M9 is off} 1160 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -160 0 0 {name=M28[2:0] W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2060 -160 0 0 {name=l83 lab=s2,s1,s0}
+C {lab_pin.sym} 2100 -190 0 1 {name=l84 lab=ground_mid2,ground_mid1,ground_mid0}
+C {lab_pin.sym} 2100 -160 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 2100 -130 0 1 {name=l86 lab=vss}
+T {drives the stack node low whenever M17 is off} 2120 -170 0 0 0.2 0.2 {}
