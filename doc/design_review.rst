@@ -227,4 +227,4 @@ The converter with its array drawn, its model, its flow and its datasheet was re
      - The offset sigma's rise from 1.51 to 2.60 mV was a new mismatch draw, because ngspice draws in netlist order and the comparator's devices moved. 100 samples at tt give 2.29 mV (95 % interval 2.01 to 2.66 mV). The README said otherwise.
      - minor
      - README and CR5 corrected.
-     - ``make offset-100``, a 100-sample offset run outside CI; its figure is recorded in the README
+     - ``make offset-100``, a 100-sample offset run outside CI: 2.08 mV at tt at commit 33d4cd1 (95 % interval 1.83 to 2.42 mV, extracted array), recorded in the README

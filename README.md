@@ -156,7 +156,7 @@ The analog power at tt is 1.09 nW from VDDA, 3.60 nW from VREF and 0.03 nW from 
 
 The comparator noise estimate is 178 uV rms at tt, 155 uV at ss_cold and 210 uV at ff_hot in the base and coarse ranges (0.32 to 0.40 LSB at X), and 99 uV, 88 uV and 113 uV in the fine range (0.37 to 0.43 fine LSB). The integration window, from the strobe until the drains have fallen 0.3 V, grows from 8.6 ns to 55 ns at tt with the fine range's capacitors (model bench, schematic comparator, an estimate from .noise). The comparator testbench at tt decides +-2 LSB correctly in both settings, with a delay of 31 ns, or 111 ns in the fine range (`make blocks` in the same CI run).
 
-The offset sigma is 2.04 mV over the 20 fixed-seed samples (offset, extracted). It was 1.51 mV before the drive switch and the DAC driver were redrawn and 2.60 mV in the run of commit 459080c, with the same comparator circuit. That rise was a new mismatch draw: ngspice draws each device's mismatch in netlist order, so every change ahead of the comparator in the netlist gives it new draws, and 20 samples estimate a sigma to about 16 %. The present comparator adds the fine range's switched capacitors, which moves the draws again. `make offset-100` runs 100 samples at tt. It was not run for this change, so no 100-sample figure of the present circuit is given.
+The offset sigma is 2.04 mV over the 20 fixed-seed samples (offset, extracted). It was 1.51 mV before the drive switch and the DAC driver were redrawn and 2.60 mV in the run of commit 459080c, with the same comparator circuit. That rise was a new mismatch draw: ngspice draws each device's mismatch in netlist order, so every change ahead of the comparator in the netlist gives it new draws, and 20 samples estimate a sigma to about 16 %. The present comparator adds the fine range's switched capacitors, which moves the draws again. `make offset-100` runs 100 samples at tt. At commit 33d4cd1 it gave a sigma of 2.08 mV (95 % interval 1.83 to 2.42 mV) and a mean of 0.52 mV, with samples from -2.82 mV to 6.36 mV (offset, extracted). The decode devices added to trim_driver after that commit sit ahead of the comparator in the netlist, so the 20 samples of CI are drawn anew from that commit on.
 
 ### Droop
 
