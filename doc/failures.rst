@@ -58,7 +58,7 @@ Comparator testbench stalled by the first time step
    Once trim_driver sat in the macro, the comparator testbench, which started its transient with a 10 ns print step, had not passed 1 us after a minute and did not finish in 30 minutes, while the same deck without trim_driver ran 0.3 periods in 9 s. Runs to 0.2 us and 0.7 us finished in seconds, and with a 1 ns print step the whole four-period run takes 173 s at tt. The cause inside ngspice was not found. The deck now uses the 1 ns print step of the block benches. The decode of trim_driver has stack nodes that rest between two leakages (0.44 V and 1.48 V at trim = 1000). A device beside each stack that drove its node to a rail did not clear this stall, and it slowed a coarse-range conversion at tt from 41 s to 458 s, so it was taken out again.
 
 Comparator testbench stalled at ss_cold_cap_low
-   At the crossing ss_cold_cap_low (ss, 0 C, 1.62 V, passives low) the comparator testbench stopped 42 ps into its transient with "Timestep too small" on the VDDD branch of one copy, and a direct run of the same deck crept at about 0.4 ns a step with a quarter of its steps rejected. The only nodes of the macro resting between two rails at the operating point were the decode's stack nodes in trim_driver (0.45 V and 1.31 V at trim = 1000), each held by one device in deep subthreshold, whose conductance at 0 C is near gmin. Pinning those nodes with 1 Gohm in a copy of the deck cleared the stall, so each stack node now has a device that drives it to a rail whenever its series neighbour is off (M26 to M28), and the whole four-period testbench finishes at that crossing. The same devices had been tried once before and taken out because one coarse conversion at tt took 458 s instead of 41 s. That still happens at 390 mmHg (7 min against 40 s for the other pressures, with the same codes), which costs time but never a result, while the stall loses the run, so the devices stay.
+   At the crossing ss_cold_cap_low (ss, 0 C, 1.62 V, passives low) the comparator testbench stopped 42 ps into its transient with "Timestep too small" on the VDDD branch of one copy, and a direct run of the same deck crept at about 0.4 ns a step with a quarter of its steps rejected. The only nodes of the macro resting between two rails at the operating point were the decode's stack nodes in trim_driver (0.45 V and 1.31 V at trim = 1000), each held by one device in deep subthreshold, whose conductance at 0 C is near gmin. In a 2 us run of one converter copy, 1 Gohm from each of those nodes to ground took the run from 5536 steps to 21, and so did any small change of temperature, gmin or reltol, while raising itl4, limiting the integration order or loosening trtol did not clear the whole testbench. Each stack node now has a device that drives it to a rail whenever its series neighbour is off (M26 to M28), and the whole four-period testbench finishes at that crossing and at tt, ff_hot_low_supply and ff_hot_cap_high. The same devices had been tried once before and taken out because one coarse conversion at tt took 458 s instead of 41 s. That still happens at 390 mmHg (7 min against 40 s for the other pressures, with the same codes), which costs time but never a result, while the stall loses the run, so the devices stay.
 
 T-switch and array
 ------------------
