@@ -292,11 +292,13 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-The table below has not been redrawn since the ranges and the offset trim were added. It gives the base range from the CI run of commit 459080c, before CZ grew to 128 units and the trim units, the range switch and the fine range's integration capacitors were added. The README's Results give every range from the CI run of commit 7283adc, which is the current circuit. Limits are the specification's. Every figure in the table comes from the CI run of commit 459080c (``.ci/run`` from a fresh clone, which runs ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. The comparator delay comes from ``signoff sim signoff/jackdaw.toml comparator --corner tt,ss_cold,ff_hot`` at commit 955671f, whose circuits are those of 459080c.
+Limits are the specification's. Every figure below comes from the CI run of commit 7283adc (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt and then ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. In that run every row below met its limit except the stretch row for droop over 100 ms.
 
-Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow.
+Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow. "Drawn layout" means the DAC array alone, as signoff/cdac.toml checks it.
 
-.. list-table::
+Each range is converted at five equally spaced pressures over its window, after a trim search at 0 mmHg in the fine and coarse ranges, and the host's two-point fit passes through the codes at the two ends of the window. The gain is the difference between those two codes divided by the window's span in mmHg.
+
+.. list-table:: Base range (fsr = 00, trim = 1000)
    :header-rows: 1
    :widths: 30 10 11 11 11 15
 
@@ -307,16 +309,22 @@ Each figure gives its view. "Extracted" means that the DAC array with its T-swit
      - ff_hot
      - View
    * - Fit error at 0, 130, 260, 390 and 520 mmHg
-     - 1 LSB (tt), 2 LSB
+     - 1 LSB at tt, 2 LSB at every corner
      - 0 LSB
+     - 0.75 LSB
      - 0.5 LSB
-     - 0.5 LSB
+     - extracted
+   * - Trim (held at 1000, no search)
+     -
+     - 1000
+     - 1000
+     - 1000
      - extracted
    * - Codes at 0, 130, 260, 390 and 520 mmHg
      -
-     - 124, 260, 396, 532, 668
-     - 28, 147, 265, 384, 503
-     - 240, 397, 553, 710, 867
+     - 123, 259, 395, 531, 667
+     - 27, 146, 265, 384, 502
+     - 239, 396, 552, 709, 866
      - extracted
    * - Gain, from the codes at 0 and 520 mmHg
      -
@@ -324,114 +332,315 @@ Each figure gives its view. "Extracted" means that the DAC array with its T-swit
      - 0.913 codes/mmHg
      - 1.206 codes/mmHg
      - extracted
+   * - Model codes at the five pressures
+     -
+     - 124, 259, 395, 531, 667
+     - 27, 146, 265, 383, 502
+     - 239, 396, 552, 709, 866
+     - model
    * - Model codes against transistor codes at the five pressures
      - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - 0 LSB
-     - 1 LSB
-     - 1 LSB
      - model, extracted
-   * - INL, worst of 10 mismatch samples
-     - 1 LSB
-     - 0.24 LSB
-     - 0.38 LSB
-     - 0.29 LSB
-     - model
-   * - DNL, worst of 10 mismatch samples
-     - 0.75 LSB
-     - 0.25 LSB
-     - 0.38 LSB
-     - 0.37 LSB
-     - model
    * - Code noise with quantization, rms
      - 0.7 LSB
-     - 0.46 LSB
-     - 0.43 LSB
-     - 0.49 LSB
+     - 0.47 LSB
+     - 0.45 LSB
+     - 0.51 LSB
      - model, estimate
-   * - Comparator input noise, rms (estimate from .noise)
-     -
-     - 179 uV (0.32 LSB)
-     - 156 uV (0.30 LSB)
-     - 210 uV (0.37 LSB)
-     - schematic
-   * - Droop of the worst node over 10 ms, 70 C
+   * - Droop of the worst node (X) over 10 ms, 70 C
      - 0.5 LSB
      -
      -
-     - 0.257 LSB
+     - 0.208 LSB
      - extracted
    * - Droop of the worst node over 10 ms, 0 C to 70 C
      - 0.5 LSB
      -
      -
-     - 0.0037 to 0.257 LSB
+     - 0.0032 to 0.208 LSB
      - extracted
    * - Droop over 100 ms at 10 S/s, 70 C (stretch row)
      - 0.5 LSB
      -
      -
-     - 2.57 LSB, missed
+     - 2.08 LSB, missed
      - extracted
    * - Droop with plain switches over 10 ms, 70 C
      -
      -
      -
-     - 0.283 LSB
+     - 0.227 LSB
      - schematic
    * - Analog power at 100 S/s (VDDA, VREF and VCM)
      - 30 nW
-     - 4.70 nW
+     - 4.72 nW
      -
      -
      - extracted
+   * - X through a conversion
+     -
+     - 0.500 V to 1.076 V
+     - 0.441 V to 0.962 V
+     - 0.620 V to 1.262 V
+     - extracted
+   * - Y through a conversion
+     -
+     - 0.531 V to 1.353 V
+     - 0.474 V to 1.220 V
+     - 0.848 V to 1.488 V
+     - extracted
+
+.. list-table:: Fine range (fsr = 01, 0 to 260 mmHg)
+   :header-rows: 1
+   :widths: 30 10 11 11 11 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Fit error at 0, 65, 130, 195 and 260 mmHg
+     - 1 LSB at tt, 2 LSB at every corner
+     - 0.5 LSB
+     - 0 LSB
+     - 0.75 LSB
+     - extracted
+   * - Trim chosen by the trim search (target 220 at 0 mmHg)
+     -
+     - 1000
+     - 1011
+     - 0100
+     - extracted
+   * - Codes at 0, 65, 130, 195 and 260 mmHg
+     -
+     - 231, 367, 504, 640, 776
+     - 231, 350, 469, 588, 707
+     - 207, 364, 521, 678, 834
+     - extracted
+   * - Gain, from the codes at 0 and 260 mmHg
+     -
+     - 2.096 codes/mmHg
+     - 1.831 codes/mmHg
+     - 2.412 codes/mmHg
+     - extracted
+   * - Model codes at the five pressures
+     -
+     - 232, 368, 504, 640, 776
+     - 232, 350, 469, 588, 706
+     - 208, 364, 521, 677, 834
+     - model
+   * - Model codes against transistor codes at the five pressures
+     -
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - model, extracted
+   * - Code noise with quantization, rms
+     - 0.7 LSB
+     - 0.50 LSB
+     - 0.48 LSB
+     - 0.53 LSB
+     - model, estimate
+   * - Droop of the worst node (X) over 10 ms, 70 C
+     - 0.5 LSB
+     -
+     -
+     - 0.415 LSB
+     - extracted
+   * - Analog power at 100 S/s (stretch row)
+     - 30 nW
+     - 6.92 nW
+     -
+     -
+     - extracted
+   * - X through a conversion
+     -
+     - 0.544 V to 1.080 V
+     - 0.454 V to 0.930 V
+     - 0.628 V to 1.284 V
+     - extracted
+   * - Y through a conversion
+     -
+     - 0.706 V to 1.127 V
+     - 0.614 V to 1.015 V
+     - 0.866 V to 1.239 V
+     - extracted
+
+.. list-table:: Coarse range (fsr = 10, 0 to 520 mmHg)
+   :header-rows: 1
+   :widths: 30 10 11 11 11 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Fit error at 0, 130, 260, 390 and 520 mmHg
+     - 1 LSB at tt, 2 LSB at every corner
+     - 0 LSB
+     - 0.5 LSB
+     - 0.5 LSB
+     - extracted
+   * - Trim chosen by the trim search (target 350 at 0 mmHg)
+     -
+     - 1111
+     - 1111
+     - 1111
+     - extracted
+   * - Codes at 0, 130, 260, 390 and 520 mmHg
+     -
+     - 180, 248, 316, 384, 452
+     - 132, 191, 251, 310, 369
+     - 238, 316, 394, 473, 551
+     - extracted
+   * - Gain, from the codes at 0 and 520 mmHg
+     -
+     - 0.523 codes/mmHg
+     - 0.456 codes/mmHg
+     - 0.602 codes/mmHg
+     - extracted
+   * - Model codes at the five pressures
+     -
+     - 181, 249, 317, 385, 453
+     - 133, 192, 251, 311, 370
+     - 239, 317, 396, 474, 552
+     - model
+   * - Model codes against transistor codes at the five pressures
+     -
+     - 1 LSB
+     - 1 LSB
+     - 2 LSB
+     - model, extracted
+   * - Analog power at 100 S/s (stretch row)
+     - 30 nW
+     - 3.63 nW
+     -
+     -
+     - extracted
+   * - X through a conversion
+     -
+     - 0.554 V to 1.026 V
+     - 0.474 V to 0.917 V
+     - 0.639 V to 1.132 V
+     - extracted
+   * - Y through a conversion
+     -
+     - 0.480 V to 1.354 V
+     - 0.420 V to 1.219 V
+     - 0.527 V to 1.487 V
+     - extracted
+
+.. list-table:: Common to every range
+   :header-rows: 1
+   :widths: 30 10 11 11 11 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - INL, worst of 10 mismatch samples
+     - 1 LSB
+     - 0.32 LSB
+     - 0.23 LSB
+     - 0.34 LSB
+     - model
+   * - DNL, worst of 10 mismatch samples
+     - 0.75 LSB
+     - 0.31 LSB
+     - 0.38 LSB
+     - 0.25 LSB
+     - model
+   * - Comparator input noise, rms (estimate from .noise), base and coarse ranges
+     -
+     - 178 uV
+     - 155 uV
+     - 210 uV
+     - schematic
+   * - Comparator input noise, rms (estimate from .noise), fine range
+     -
+     - 99 uV
+     - 88 uV
+     - 113 uV
+     - schematic
+   * - Comparator delay, base and coarse ranges
+     -
+     - 31 ns
+     -
+     -
+     - extracted
+   * - Comparator delay, fine range
+     -
+     - 111 ns
+     -
+     -
+     - extracted
+   * - Comparator offset sigma, 20 samples, as drawn (stretch row)
+     - 3 mV
+     - 2.04 mV
+     -
+     -
+     - extracted
+   * - DRVS through a conversion, base range
+     -
+     -
+     -
+     - -0.061 V to 2.171 V
+     - extracted
+   * - DRVR through a conversion, base range
+     -
+     -
+     -
+     - -0.043 V to 2.033 V
+     - extracted
    * - Power of the logic pin buffers (VDDD)
      -
-     - 0.26 nW
+     - 0.29 nW
      -
      -
      - extracted
    * - Power of the SAR logic at 1.1 kHz, typical library
      -
-     - 3.77 nW
+     - 4.29 nW
      -
      -
      - routed
-   * - Whole macro at 100 S/s
+   * - Whole macro at 100 S/s, base range
      -
-     - 8.73 nW, 87.3 pJ a conversion
+     - 9.29 nW, 92.9 pJ a conversion
      -
      -
      - extracted, routed
-   * - Energy per conversion step
+   * - Energy per conversion step, base range
      -
-     - 135 fJ
+     - 148 fJ
      -
      -
      - extracted, routed, model
-   * - Comparator offset sigma, 20 samples, as drawn (stretch row)
-     - 3 mV
-     - 2.60 mV
+   * - Logic testbench failures, RTL, synthesised and routed netlists
+     - 0
+     - 0
      -
      -
-     - extracted
-   * - Comparator delay
+     - RTL, synthesised, routed
+   * - Outputs unknown after reset, RTL, synthesised and routed netlists
+     - 0
+     - 0
      -
-     - 31 ns
-     - 55 ns
-     - 21 ns
-     - extracted
-   * - X through a conversion
      -
-     - 0.360 V to 1.034 V
-     - 0.306 V to 0.924 V
-     - 0.491 V to 1.235 V
-     - extracted
-   * - Y through a conversion
+     - RTL, synthesised, routed
+   * - Cells of the SAR logic
      -
-     - 0.475 V to 1.353 V
-     - 0.424 V to 1.221 V
-     - 0.641 V to 1.489 V
-     - extracted
+     - 160, of which 41 registers
+     -
+     -
+     - routed
    * - Routing violations of the SAR logic
      - 0
      - 0
@@ -440,16 +649,36 @@ Each figure gives its view. "Extracted" means that the DAC array with its T-swit
      - routed
    * - Worst setup and hold slack, slow and fast library corners, 5 % derate
      - 0 ns
-     - 998.9 ns, 0.239 ns
+     - 998.4 ns, 0.247 ns
      -
      -
      - routed
+   * - DRC errors of the DAC array
+     - 0
+     - 0
+     -
+     -
+     - drawn layout
+   * - LVS of the DAC array
+     - match
+     - match
+     -
+     -
+     - drawn layout, extracted
 
-The fit error is the largest distance of a code from the host's two-point fit. Quantization of the inner codes and of the two fit points alone gives up to 0.5 LSB. Where the model and the transistors differ by one code (ss_cold at 260 and 390 mmHg, ff_hot at 520 mmHg), the model places the input 0.30, 0.02 and 0.18 LSB beyond the transition between the two codes. INL and DNL are taken by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. Code noise is the rms distance of each code from the input placed within its noiseless code, with the sampled kT/C noise of X and Z and the comparator noise drawn at each conversion.
+The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range at ff_hot, where it reads 2 LSB high at 260 mmHg. Around the carries at tt, ``make carries`` (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
 
-Droop is a node's drift over the hold divided by its own step when the LSB toggles, or by the step at X for Z, and Z sets it at every temperature. The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage, of which VREF takes 3.60 nW, VDDA 1.06 nW and VCM 0.04 nW. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V) with the switching activity of ten conversions from a gate-level run. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is that power over 100 S/s times 2 to the power of the effective number of bits, 9.33, which the model's code noise at tt gives when quantization alone would give 10.
+INL and DNL are taken in the base range by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. The DAC's linearity in its own LSB does not depend on the level its plates swing to, so INL and DNL in LSB hold in every range.
 
-ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise. It is the input pair's noise with the drains held inside the integration window, weighted by the integrator over the window from the strobe until the drains have fallen 0.3 V (8.5 ns at tt), and the code noise rests on it.
+Code noise is the rms distance of each code from the input placed within its noiseless code, with the sampled kT/C noise of X and Z and the comparator noise drawn at each conversion. One LSB of charge at X halves in the fine range, and the comparator's integration capacitors bring its noise down by about the same factor, so the fine range's code noise stays close to the base range's. The coarse range has neither a code-noise row nor a droop row.
+
+ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise. It is the input pair's noise with the drains held inside the integration window, weighted by the integrator over the window from the strobe until the drains have fallen 0.3 V. At tt that window is 8.6 ns, and 55 ns in the fine range, where about 1 pF of MIM joins each drain. The estimate is 0.32 to 0.40 LSB at X over the corners in the base and coarse ranges and 0.37 to 0.43 of the fine range's LSB in the fine range, and the code noise rests on it. The comparator testbench decides ±2 LSB correctly at tt in both settings.
+
+Droop is a node's drift over the 10 ms hold divided by its own step when the LSB toggles, or by the step at X for Z. CZ carries 128 units, so X sets the droop at every temperature. Each of X, Y and Z carries one 0.42/0.15 um drain, which leaks about 72 fA at ff_hot and 70 C, and no other junction balances it. Droop falls steadily with temperature, from 0.208 LSB at 70 C to 0.079 LSB at 60 C, 0.030 LSB at 50 C and 0.012 LSB at 40 C. X and Z leak alike, so X - Z, which the comparator sees, drifts only 0.0011 LSB in the base range and 0.0022 LSB in the fine range. In the fine range X droops 0.415 LSB and Z 0.412 LSB, each against the fine range's LSB at X, and Y 0.013 LSB. The copy with plain switches droops about as much as the T-switch array, because every node is sampled at VCM and the purge of the middle node changes only the channel current. signoff/cdac.toml also meets the 0.5 LSB droop row on the drawn array alone.
+
+The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage. At tt in the base range VREF takes 3.60 nW, VDDA 1.09 nW and VCM 0.03 nW. In the fine range VDDA takes 4.85 nW, VREF 1.60 nW and VCM 0.46 nW, because the comparator charges about 1 pF more on each drain at every decision. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is the whole macro's energy per conversion divided by 2 to the power of the effective number of bits, 9.29, which the model's code noise at tt gives where quantization alone would give 10.
+
+DRVS overshoots the supply by 0.19 V for about 2 ns at the swap back that ends a conversion, where the DAC plates return to the start vector at the same time. The drive_switch testbench alone has no plates beside it and gives a smaller excursion. Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner).
 
 Main curves
 -----------
@@ -479,12 +708,14 @@ Limits of use
 
 X carries no ESD structure, because the sensor is bonded on the die and X never reaches a pad. A pad's diodes on X would leak about 20 pA at 70 C and move the code by tens of LSB in one conversion.
 
-The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 2.57 LSB.
+The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 2.08 LSB in the base range, which misses the 0.5 LSB stretch row.
 
 VREF and VCM come from outside the macro and are not generated on the die. The code is ratiometric to VREF. VCM is half of VREF in every testbench, and other levels have not been simulated.
 
 No block contains a feedback amplifier or a self-biased circuit, so no stability or start-up figure applies.
 
-The comparator offset and the sensor's base capacitance are not trimmed on the die. The host's two-point fit removes both, together with the gain of the array.
+The offset trim only places the window, in whole steps chosen at 0 mmHg. The host's two-point fit removes what is left of the comparator offset and the sensor's base capacitance, together with the gain of the array.
 
-The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon, and leave 28 codes of margin at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg.
+In the coarse range the trim raises the code by at most 112 codes, seven steps of 16, so the target of 350 at 0 mmHg cannot be met. The trim search ends at trim = 1111 at every corner, with the code at 0 mmHg between 132 and 238.
+
+The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon. In the base range at trim = 1000 the lowest code is 27 (ss_cold, 0 mmHg) and the highest 866 (ff_hot, 520 mmHg), which leaves 27 codes below the window and 157 above it. With the sensor's base capacitance 60 fF low or high, the host's trim keeps at least 188 codes at each end (``make spread``, ss_cold and ff_hot, extracted).
