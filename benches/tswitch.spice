@@ -5,7 +5,7 @@ tswitch on-resistance, off leakage and settling
 .include sensor.spice
 
 .subckt tswitch_plain node level vcm on onb vss
-xm1 node on level vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xm1 node on level vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1113 as=0.1218 pd=1.37 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 * supplies

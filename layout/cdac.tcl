@@ -57,6 +57,21 @@ foreach trim {cyetrim cofftrim} {
         w $trim_size($trim) l $trim_size($trim)]
 }
 
+# node switch
+# a copy of the generator's nfet whose node-side drain is 0.265 um long instead of 0.29, the least
+# that licon.11, licon.5 and poly.7 allow, because this one junction sets the droop of its node
+load $nfet
+flatten node_switch
+load node_switch
+foreach layer {ndiffc viali ndiff locali metal1} {
+    cut $layer 0.075 -0.24 0.37 0.24
+}
+rect ndiff 0.075 -0.21 0.34 0.21
+rect ndiffc 0.13 -0.15 0.3 0.15
+rect locali 0.13 -0.23 0.3 0.23
+rect viali 0.13 -0.15 0.3 0.15
+rect metal1 0.1 -0.21 0.33 0.21
+
 load cdac
 box values 0 0 0 0
 
@@ -389,7 +404,7 @@ foreach region {z x y} {
     set ys [row_y $switch_row($region)]
     put $nfet $xs $ys
     put $nfet [expr {$xs + 1.58}] $ys
-    put $nfet [expr {$xs + 3.16}] $ys
+    put node_switch [expr {$xs + 3.16}] $ys
 
     # the unused lower gate contacts are grown to the metal1 area rule (met1.6)
     foreach offset {0 1.58 3.16} {
