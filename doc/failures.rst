@@ -93,6 +93,42 @@ Gate contacts of the node switches
 Coff
    4.6 C0 gave margins of 33 and 26 codes at the two ends of the range, and 4.49 C0 made them equal. Once CZ grew to 96 units the codes fell by 5 to 6, and Coff is now 4.69 C0.
 
+Fine-range droop at low supply
+   At the crossing ff_hot_low_supply (ff, 70 C, VREF 1.62 V) X drooped 0.506 LSB and Z 0.503 LSB over 10 ms in the fine range, over the 0.5 LSB limit. One fine LSB of charge is VCM times C_LSB, which falls with the supply, while the leakage of the one n+ drain on each node does not, so only less leakage on the node can mend it. In the kit's model about a third of that drain's leakage goes through its area and two thirds through its perimeter away from the gate, and the gate edge carries none.
+
+   The generator draws the drain 0.29 um long. M1 is now a copy of its cell with the node-side drain 0.265 um long (0.1113 um2 and 1.37 um against 0.1218 um2 and 1.42 um), and M2 and M3 are unchanged. The contact sits 0.055 um from the gate (licon.11) with 0.04 um of diffusion beyond it along the channel and 0.125 um across it (licon.5a and licon.5c), and the diffusion reaches 0.265 um beyond the gate against the 0.25 um of poly.7. The sign-off DRC passes, the kit's fuller KLayout deck with its front-end rules on flags nothing near the switches, and the extraction reads the schematic's ad and pd. The node leaks about 6 % less, and the array weights at tt did not move (LSB side 0.99981 and 0.99982 of one MSB unit).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Droop over 10 ms, 70 C
+        - ff_hot, before
+        - ff_hot, after
+        - ff_hot_low_supply, before
+        - ff_hot_low_supply, after
+      * - X, fine range
+        - 0.4146 LSB
+        - 0.3888 LSB
+        - 0.5055 LSB
+        - 0.4740 LSB
+      * - Z, fine range
+        - 0.4124 LSB
+        - 0.3867 LSB
+        - 0.5030 LSB
+        - 0.4716 LSB
+      * - Y, fine range
+        - 0.0127 LSB
+        - 0.0119 LSB
+        - 0.0155 LSB
+        - 0.0145 LSB
+      * - worst node, base range
+        - 0.2075 LSB
+        - 0.1946 LSB
+        - 0.2531 LSB
+        - 0.2373 LSB
+
+   X sets the worst figure in every run, with Y at the high end of its swing. The figures come from the droop bench on the extracted array with the schematic comparator, at ff_hot from signoff/jackdaw.toml and at ff_hot_low_supply from the crossings configuration, run at commit 33d4cd1 before the change and at commit 18ccf08 after it. The 100 ms stretch figure at ff_hot falls from 2.08 to 1.95 LSB and is still missed.
+
 Drive switch and DAC driver
 ---------------------------
 
