@@ -75,7 +75,7 @@ The host knows one pressure well, 0 mmHg at zeroing. It picks the trim there onc
 
 ## Layout
 
-The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in Magic from the kit's own generators, with `make layout`. The 257 units and two trim capacitors sit on an 8.56 um by 11.2 um grid, in a ring of dummy units tied to vss: eight rows of CZ, five rows of the X side and four rows of the Y side. The bit groups of each side are placed in point-symmetric pairs, so each group's centroid is at the centre of its region. The offset-trim groups t2 and t1 sit in point-symmetric pairs in the X rows and t0 and tn pair with each other beside the centre, with dummies in the X rows' spare places. Bottom plates are routed on metal2 over a grounded metal1 shield, on twelve tracks under each X row. The top plates of X and Z reach metal4 channels below their rows and those of Y a channel above, every channel over a grounded metal3 strip, and a grounded metal4 strip separates the X and Y rows. The node switch on X, Y and Z is the generator's 0.42/0.15 um nfet with its outer drain on the node. `make plots` redraws the plot below from the built layout.
+The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in Magic from the kit's own generators, with `make layout`. The 257 units and two trim capacitors sit on an 8.56 um by 11.2 um grid, in a ring of dummy units tied to vss: eight rows of CZ, five rows of the X side and four rows of the Y side. The bit groups of each side are placed in point-symmetric pairs, so each group's centroid is at the centre of its region. The offset-trim groups t2 and t1 sit in point-symmetric pairs in the X rows and t0 and tn pair with each other beside the centre, with dummies in the X rows' spare places. Bottom plates are routed on metal2 over a grounded metal1 shield, on twelve tracks under each X row. The top plates of X and Z reach metal4 channels below their rows and those of Y a channel above, every channel over a grounded metal3 strip, and a grounded metal4 strip separates the X and Y rows. The node switch on X, Y and Z is the generator's 0.42/0.15 um nfet with its outer drain on the node, copied into a cell of its own whose node-side drain is redrawn 0.265 um long instead of 0.29 um. That is the shortest contacted drain that licon.11, licon.5 and poly.7 allow, and it leaks about 6 % less than the generator's. `make plots` redraws the plot below from the built layout.
 
 ![cdac layout](doc/cdac_layout.png)
 
