@@ -701,7 +701,7 @@ Main curves
 
 .. figure:: cdac_layout.png
 
-   The drawn DAC array with its T-switches, with units coloured by group, the dummy ring, the metal1 shield and the metal4 top-plate routes (drawn layout). Drawn by doc/cdac_layout.py, which ``make plots`` runs, from the layout of commit 800c115. The layout script has changed since only in a comment.
+   The drawn DAC array with its T-switches, with units coloured by group, the dummy ring, the metal1 shield and the metal4 top-plate routes (drawn layout). Drawn by doc/cdac_layout.py, which ``make plots`` runs, from the layout of commit 18ccf08, whose node switches have the shorter node-side drain.
 
 Limits of use
 -------------
