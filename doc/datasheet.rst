@@ -8,7 +8,7 @@ Operation
 
 The pressure sensor is bonded on the die and forms a half-bridge with an on-chip 1.6 pF MIM reference capacitor Cr. Their shared electrode is the comparator input X. While the converter samples, X is held at VCM, the sensor's other plate (DRVS) is held at ground and the plate of Cr (DRVR) at VREF. When sampling ends, the drive switch swaps both plates, so the charge left on X is VREF times the sensor's capacitance less Cr. An offset capacitor Coff, driven with the sensor, adds a fixed charge that centres the codes in the range.
 
-A split capacitive DAC of five MSB bits on X and five LSB bits on a node Y, joined by a bridge capacitor, then removes that charge one bit at a time. Each DAC plate is driven from VREF by an inverter, and a DAC bit at 1 pulls its plate to ground. A StrongARM comparator compares X with a second node Z, which is sampled with X and carries CZ (96 units, close to the capacitance of X), so the comparator's kickback moves both inputs alike. The code depends only on capacitance ratios and is ratiometric to VREF.
+A split capacitive DAC of five MSB bits on X and five LSB bits on a node Y, joined by a bridge capacitor, then removes that charge one bit at a time. Each DAC plate is driven by an inverter between ground and the DAC's high level (VREF, or VCM in the fine range), and a DAC bit at 1 pulls its plate to ground. A StrongARM comparator compares X with a second node Z, which is sampled with X and carries CZ (128 units, a little more than the capacitance of X), so the comparator's kickback moves both inputs alike. The code depends only on capacitance ratios and is ratiometric to VREF.
 
 X, Y and Z are each sampled to VCM through a purging T-switch. While the switch holds, its middle node is kept at VCM and the node device's gate at ground, so the node device's channel stays off. Its drain still sees the node's swing during a conversion (X over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against VCM), and the held charge changes by the leakage of its one minimum drain junction over the 10 ms conversion, as much as with a plain switch. The switch's on-resistance is about 3.5 Mohm at ss_cold, which still settles X within the 455 us sample.
 
@@ -92,7 +92,7 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macr
      - High: X, Y and Z are connected to VCM through their T-switches
    * - drive
      - input
-     - Low: DRVS at ground and DRVR at VREF. High: DRVS at VREF and DRVR at ground.
+     - Low: DRVS at ground and DRVR at the drive's high level (VREF, or VCM in the coarse range). High: DRVS at that level and DRVR at ground.
    * - compen
      - input
      - Enables the comparator strobe
