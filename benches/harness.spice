@@ -6,14 +6,16 @@
 .param edge=10n
 
 * supplies and references with their source impedance
-vvdda vdda_s 0 {vdd}
-rvdda vdda_s vdda 10
-vvddd vddd_s 0 {vdd}
-rvddd vddd_s vddd 10
-vvref vref_s 0 {vref}
-rvref vref_s vref 1k
-vvcm vcm_s 0 {vcm}
-rvcm vcm_s vcm 10k
+* each is drawn as its Norton equivalent, because the branch current of a voltage source carrying
+* a few femtoamperes cannot converge to abstol, and ngspice then crawls or stops on the time step
+ivdda 0 vdda {vdd/10}
+rvdda vdda 0 10
+ivddd 0 vddd {vdd/10}
+rvddd vddd 0 10
+ivref 0 vref {vref/1k}
+rvref vref 0 1k
+ivcm 0 vcm {vcm/10k}
+rvcm vcm 0 10k
 
 * clock starts high in cycle 0, so sampling ends on the first falling edge
 vclk clk_s 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})

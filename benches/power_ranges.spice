@@ -11,8 +11,14 @@ power over conversions 2 and 3 at 100 S/s in the range that the row sets
 .control
 set wr_singlescale
 tran 1u 30.1m 0 2u
-* each supply's energy is its charge times the source's own voltage, ahead of the series resistor
-wrdata power.data v(vdda_s) i(vvdda) v(vref_s) i(vvref) v(vcm_s) i(vvcm) v(vddd_s) i(vvddd)
+* each supply's energy is its charge times the source's open-circuit voltage, ahead of its resistor
+* the currents are written as a voltage source's would be, positive into the source
+foreach supply vdda vref vcm vddd
+  let open_{$supply} = @i{$supply}[dc] * @r{$supply}[resistance]
+  let source_{$supply} = v({$supply}) * 0 + open_{$supply}
+  let current_{$supply} = (v({$supply}) - open_{$supply}) / @r{$supply}[resistance]
+end
+wrdata power.data source_vdda current_vdda source_vref current_vref source_vcm current_vcm source_vddd current_vddd
 quit
 .endc
 .end

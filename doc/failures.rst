@@ -57,6 +57,9 @@ Idle integration capacitors and ngspice stalls
 Comparator testbench stalled by the first time step
    Once trim_driver sat in the macro, the comparator testbench, which started its transient with a 10 ns print step, had not passed 1 us after a minute and did not finish in 30 minutes, while the same deck without trim_driver ran 0.3 periods in 9 s. Runs to 0.2 us and 0.7 us finished in seconds, and with a 1 ns print step the whole four-period run takes 173 s at tt. The cause inside ngspice was not found. The deck now uses the 1 ns print step of the block benches. The decode of trim_driver has stack nodes that rest between two leakages (0.44 V and 1.48 V at trim = 1000). A device beside each stack that drove its node to a rail did not clear this stall, and it slowed a coarse-range conversion at tt from 41 s to 458 s, so it was taken out again.
 
+Conversion stalled on a supply's branch current
+   After the node switch's drain was shortened, the base-range conversion at tt and 390 mmHg ran for more than 30 minutes in a CI run and was stopped by the runner's time-out, where it had taken about 40 s. The deck crept from 50 us on, just after reset, with every node at a rail, in steps of about 18 ns. The same deck finished in 32 s without signoff's ngspice settings, and at 389.95 mmHg, so the stall was numerical. When the comparator testbench stopped at ss_cold_cap_low, ngspice named the branch current of a copy's VDDD source. A voltage source's branch current converges to within reltol times itself plus abstol, and a supply that carries a few femtoamperes to picoamperes at an idle moment leaves that test at the 1e-15 A floor, where rounding alone can fail it. The converter testbench now draws each supply and reference as its Norton equivalent, a current source of V/R beside the same resistor, which leaves no branch current to converge. The stalled conversion then took 30 s, the comparator testbench at ss_cold_cap_low without the decode's stack-node devices took 112 s, and the conversions at tt gave the same codes as before. The power deck reads each supply's delivered current from its resistor's node voltage, and over 0.5 ms to 2.9 ms its charges agree with those of the voltage-source form to 0.01 %.
+
 Comparator testbench stalled at ss_cold_cap_low
    At the crossing ss_cold_cap_low (ss, 0 C, 1.62 V, passives low) the comparator testbench stopped 42 ps into its transient with "Timestep too small" on the VDDD branch of one copy, and a direct run of the same deck crept at about 0.4 ns a step with a quarter of its steps rejected. The only nodes of the macro resting between two rails at the operating point were the decode's stack nodes in trim_driver (0.45 V and 1.31 V at trim = 1000), each held by one device in deep subthreshold, whose conductance at 0 C is near gmin. In a 2 us run of one converter copy, 1 Gohm from each of those nodes to ground took the run from 5536 steps to 21, and so did any small change of temperature, gmin or reltol, while raising itl4, limiting the integration order or loosening trtol did not clear the whole testbench. Each stack node now has a device that drives it to a rail whenever its series neighbour is off (M26 to M28), and the whole four-period testbench finishes at that crossing and at tt, ff_hot_low_supply and ff_hot_cap_high. The same devices had been tried once before and taken out because one coarse conversion at tt took 458 s instead of 41 s. That still happens at 390 mmHg (7 min against 40 s for the other pressures, with the same codes), which costs time but never a result, while the stall loses the run, so the devices stay.
 
