@@ -287,7 +287,7 @@ Every figure below is given at three corners. VREF follows the supply, and VCM i
      - 70 C
      - low
 
-The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM through 10 kohm. The clock comes through 1 kohm with 10 ns edges into a kit clock buffer. The sensor model is 1.6 pF at 0 mmHg rising by 2.2 fF/mmHg up to 520 mmHg between x and drvs, with 0.91 pF from x to ground.
+The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM through 10 kohm. The converter testbench draws each of them as its Norton equivalent, a current source beside the same resistor, so that ngspice has no femtoampere branch current to converge (Conversion stalled on a supply's branch current in the design failures). The clock comes through 1 kohm with 10 ns edges into a kit clock buffer. The sensor model is 1.6 pF at 0 mmHg rising by 2.2 fF/mmHg up to 520 mmHg between x and drvs, with 0.91 pF from x to ground.
 
 Electrical characteristics
 --------------------------
