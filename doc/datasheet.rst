@@ -10,7 +10,7 @@ The pressure sensor is bonded on the die and forms a half-bridge with an on-chip
 
 A split capacitive DAC of five MSB bits on X and five LSB bits on a node Y, joined by a bridge capacitor, then removes that charge one bit at a time. Each DAC plate is driven by an inverter between ground and the DAC's high level (VREF, or VCM in the fine range), and a DAC bit at 1 pulls its plate to ground. A StrongARM comparator compares X with a second node Z, which is sampled with X and carries CZ (128 units, a little more than the capacitance of X), so the comparator's kickback moves both inputs alike. The code depends only on capacitance ratios and is ratiometric to VREF.
 
-X, Y and Z are each sampled to VCM through a purging T-switch. While the switch holds, its middle node is kept at VCM and the node device's gate at ground, so the node device's channel stays off. Its drain still sees the node's swing during a conversion (X over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against VCM), and the held charge changes by the leakage of its one minimum drain junction over the 10 ms conversion, as much as with a plain switch. The switch's on-resistance is about 3.5 Mohm at ss_cold, which still settles X within the 455 us sample.
+X, Y and Z are each sampled to VCM through a purging T-switch. While the switch holds, its middle node is kept at VCM and the node device's gate at ground, so the node device's channel stays off. Its drain still sees the node's swing during a conversion (X over about 0.44 V to 1.26 V and Y over 0.47 V to 1.49 V against VCM in the base range), and the held charge changes by the leakage of its one minimum drain junction over the 10 ms conversion, as much as with a plain switch. The switch's on-resistance is about 3.5 Mohm at ss_cold, which still settles X within the 455 us sample.
 
 The code rises with pressure, by about one code per mmHg in the base range. Two more ranges scale the code by two either way, and an offset trim moves the window (see Ranges and offset trim). The sensor's base capacitance, the gain of the array and the comparator offset vary from part to part, so the host converts codes to pressure with a two-point fit. The straight line through the codes at two known pressures (0 and 520 mmHg in every figure here) is taken as the transfer function.
 
@@ -292,7 +292,7 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Every figure below comes from the CI run of commit 7283adc (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt and then ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. In that run every row below met its limit except the stretch row for droop over 100 ms.
+Limits are the specification's. Every figure below comes from the CI run of commit 6bab79e (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt and then ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. In that run every row below met its limit except the stretch row for droop over 100 ms.
 
 Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow. "Drawn layout" means the DAC array alone, as signoff/cdac.toml checks it.
 
@@ -334,13 +334,13 @@ Each range is converted at five equally spaced pressures over its window, after 
      - extracted
    * - Model codes at the five pressures
      -
-     - 124, 259, 395, 531, 667
-     - 27, 146, 265, 383, 502
+     - 123, 259, 395, 531, 667
+     - 28, 146, 265, 384, 502
      - 239, 396, 552, 709, 866
      - model
    * - Model codes against transistor codes at the five pressures
      - 1 LSB
-     - 1 LSB
+     - 0 LSB
      - 1 LSB
      - 0 LSB
      - model, extracted
@@ -354,25 +354,25 @@ Each range is converted at five equally spaced pressures over its window, after 
      - 0.5 LSB
      -
      -
-     - 0.208 LSB
+     - 0.195 LSB
      - extracted
    * - Droop of the worst node over 10 ms, 0 C to 70 C
      - 0.5 LSB
      -
      -
-     - 0.0032 to 0.208 LSB
+     - 0.0032 to 0.195 LSB
      - extracted
    * - Droop over 100 ms at 10 S/s, 70 C (stretch row)
      - 0.5 LSB
      -
      -
-     - 2.08 LSB, missed
+     - 1.95 LSB, missed
      - extracted
    * - Droop with plain switches over 10 ms, 70 C
      -
      -
      -
-     - 0.227 LSB
+     - 0.213 LSB
      - schematic
    * - Analog power at 100 S/s (VDDA, VREF and VCM)
      - 30 nW
@@ -430,7 +430,7 @@ Each range is converted at five equally spaced pressures over its window, after 
    * - Model codes at the five pressures
      -
      - 232, 368, 504, 640, 776
-     - 232, 350, 469, 588, 706
+     - 232, 351, 469, 588, 707
      - 208, 364, 521, 677, 834
      - model
    * - Model codes against transistor codes at the five pressures
@@ -442,14 +442,14 @@ Each range is converted at five equally spaced pressures over its window, after 
    * - Code noise with quantization, rms
      - 0.7 LSB
      - 0.50 LSB
-     - 0.48 LSB
+     - 0.49 LSB
      - 0.53 LSB
      - model, estimate
    * - Droop of the worst node (X) over 10 ms, 70 C
      - 0.5 LSB
      -
      -
-     - 0.415 LSB
+     - 0.389 LSB
      - extracted
    * - Analog power at 100 S/s (stretch row)
      - 30 nW
@@ -507,13 +507,13 @@ Each range is converted at five equally spaced pressures over its window, after 
    * - Model codes at the five pressures
      -
      - 181, 249, 317, 385, 453
-     - 133, 192, 251, 311, 370
+     - 133, 193, 252, 311, 371
      - 239, 317, 396, 474, 552
      - model
    * - Model codes against transistor codes at the five pressures
      -
      - 1 LSB
-     - 1 LSB
+     - 2 LSB
      - 2 LSB
      - model, extracted
    * - Analog power at 100 S/s (stretch row)
@@ -548,13 +548,13 @@ Each range is converted at five equally spaced pressures over its window, after 
    * - INL, worst of 10 mismatch samples
      - 1 LSB
      - 0.32 LSB
-     - 0.23 LSB
-     - 0.34 LSB
+     - 0.27 LSB
+     - 0.37 LSB
      - model
    * - DNL, worst of 10 mismatch samples
      - 0.75 LSB
      - 0.31 LSB
-     - 0.38 LSB
+     - 0.44 LSB
      - 0.25 LSB
      - model
    * - Comparator input noise, rms (estimate from .noise), base and coarse ranges
@@ -577,13 +577,13 @@ Each range is converted at five equally spaced pressures over its window, after 
      - extracted
    * - Comparator delay, fine range
      -
-     - 111 ns
+     - 143 ns
      -
      -
      - extracted
    * - Comparator offset sigma, 20 samples, as drawn (stretch row)
      - 3 mV
-     - 2.04 mV
+     - 2.34 mV
      -
      -
      - extracted
@@ -613,13 +613,13 @@ Each range is converted at five equally spaced pressures over its window, after 
      - routed
    * - Whole macro at 100 S/s, base range
      -
-     - 9.29 nW, 92.9 pJ a conversion
+     - 9.30 nW, 93.0 pJ a conversion
      -
      -
      - extracted, routed
    * - Energy per conversion step, base range
      -
-     - 148 fJ
+     - 149 fJ
      -
      -
      - extracted, routed, model
@@ -635,9 +635,9 @@ Each range is converted at five equally spaced pressures over its window, after 
      -
      -
      - RTL, synthesised, routed
-   * - Cells of the SAR logic
+   * - Cells of the SAR logic, without tap and fill cells
      -
-     - 160, of which 41 registers
+     - 183, of which 41 registers, 42 timing repair buffers and 5 clock buffers (160 after synthesis)
      -
      -
      - routed
@@ -666,7 +666,7 @@ Each range is converted at five equally spaced pressures over its window, after 
      -
      - drawn layout, extracted
 
-The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range at ff_hot, where it reads 2 LSB high at 260 mmHg. Around the carries at tt, ``make carries`` (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
+The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. Around the carries at tt, ``make carries`` (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
 
 INL and DNL are taken in the base range by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. The DAC's linearity in its own LSB does not depend on the level its plates swing to, so INL and DNL in LSB hold in every range.
 
@@ -674,9 +674,9 @@ Code noise is the rms distance of each code from the input placed within its noi
 
 ngspice devices are silent in a transient, so the comparator noise is an estimate from .noise. It is the input pair's noise with the drains held inside the integration window, weighted by the integrator over the window from the strobe until the drains have fallen 0.3 V. At tt that window is 8.6 ns, and 55 ns in the fine range, where about 1 pF of MIM joins each drain. The estimate is 0.32 to 0.40 LSB at X over the corners in the base and coarse ranges and 0.37 to 0.43 of the fine range's LSB in the fine range, and the code noise rests on it. The comparator testbench decides ±2 LSB correctly at tt in both settings.
 
-Droop is a node's drift over the 10 ms hold divided by its own step when the LSB toggles, or by the step at X for Z. CZ carries 128 units, so X sets the droop at every temperature. Each of X, Y and Z carries one 0.42/0.15 um drain, which leaks about 72 fA at ff_hot and 70 C, and no other junction balances it. Droop falls steadily with temperature, from 0.208 LSB at 70 C to 0.079 LSB at 60 C, 0.030 LSB at 50 C and 0.012 LSB at 40 C. X and Z leak alike, so X - Z, which the comparator sees, drifts only 0.0011 LSB in the base range and 0.0022 LSB in the fine range. In the fine range X droops 0.415 LSB and Z 0.412 LSB, each against the fine range's LSB at X, and Y 0.013 LSB. The copy with plain switches droops about as much as the T-switch array, because every node is sampled at VCM and the purge of the middle node changes only the channel current. signoff/cdac.toml also meets the 0.5 LSB droop row on the drawn array alone.
+Droop is a node's drift over the 10 ms hold divided by its own step when the LSB toggles, or by the step at X for Z. CZ carries 128 units, so X sets the droop at every temperature. Each of X, Y and Z carries one 0.42/0.15 um drain, which leaks about 68 fA at ff_hot and 70 C, and no other junction balances it. Droop falls steadily with temperature, from 0.195 LSB at 70 C to 0.074 LSB at 60 C, 0.028 LSB at 50 C and 0.011 LSB at 40 C. X and Z leak alike, so X - Z, which the comparator sees, drifts only 0.0010 LSB in the base range and 0.0021 LSB in the fine range. In the fine range X droops 0.389 LSB and Z 0.387 LSB, each against the fine range's LSB at X, and Y 0.012 LSB. The copy with plain switches droops about as much as the T-switch array, because every node is sampled at VCM and the purge of the middle node changes only the channel current. signoff/cdac.toml also meets the 0.5 LSB droop row on the drawn array alone.
 
-The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage. At tt in the base range VREF takes 3.60 nW, VDDA 1.09 nW and VCM 0.03 nW. In the fine range VDDA takes 4.85 nW, VREF 1.60 nW and VCM 0.46 nW, because the comparator charges about 1 pF more on each drain at every decision. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is the whole macro's energy per conversion divided by 2 to the power of the effective number of bits, 9.29, which the model's code noise at tt gives where quantization alone would give 10.
+The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage. At tt in the base range VREF takes 3.60 nW, VDDA 1.10 nW and VCM 0.03 nW. In the fine range VDDA takes 4.86 nW, VREF 1.60 nW and VCM 0.46 nW, because the comparator charges about 1 pF more on each drain at every decision. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is the whole macro's energy per conversion divided by 2 to the power of the effective number of bits, 9.28. That is 10 less log2 of the model's code noise at tt (0.4749 LSB) over the 0.289 LSB of quantization alone.
 
 DRVS overshoots the supply by 0.19 V for about 2 ns at the swap back that ends a conversion, where the DAC plates return to the start vector at the same time. The drive_switch testbench alone has no plates beside it and gives a smaller excursion. Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner).
 
@@ -708,7 +708,7 @@ Limits of use
 
 X carries no ESD structure, because the sensor is bonded on the die and X never reaches a pad. A pad's diodes on X would leak about 20 pA at 70 C and move the code by tens of LSB in one conversion.
 
-The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 2.08 LSB in the base range, which misses the 0.5 LSB stretch row.
+The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 1.95 LSB in the base range, which misses the 0.5 LSB stretch row.
 
 VREF and VCM come from outside the macro and are not generated on the die. The code is ratiometric to VREF. VCM is half of VREF in every testbench, and other levels have not been simulated.
 
@@ -718,4 +718,4 @@ The offset trim only places the window, in whole steps chosen at 0 mmHg. The hos
 
 In the coarse range the trim raises the code by at most 112 codes, seven steps of 16, so the target of 350 at 0 mmHg cannot be met. The trim search ends at trim = 1111 at every corner, with the code at 0 mmHg between 132 and 238.
 
-The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon. In the base range at trim = 1000 the lowest code is 27 (ss_cold, 0 mmHg) and the highest 866 (ff_hot, 520 mmHg), which leaves 27 codes below the window and 157 above it. With the sensor's base capacitance 60 fF low or high, the host's trim keeps at least 188 codes at each end (``make spread``, ss_cold and ff_hot, extracted).
+The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon. In the base range at trim = 1000 the lowest code is 27 (ss_cold, 0 mmHg) and the highest 866 (ff_hot, 520 mmHg), which leaves 27 codes below the window and 157 above it, up to the top code 1023. With the sensor's base capacitance 60 fF low or high, the host's trim keeps at least 188 codes at each end (``make spread``, ss_cold and ff_hot, extracted).

@@ -4,7 +4,7 @@ Jackdaw-cdc is a 10-bit successive-approximation capacitance-to-digital converte
 
 The sensor and an on-chip 1.6 pF reference form a half-bridge whose shared electrode is the comparator input X. Both are driven in antiphase, so the charge left on X is the drive's high level times their difference. A split capacitive DAC of five plus five bits cancels that charge by successive approximation against a StrongARM comparator, whose other input Z is sampled with X. Every floating node (X, the LSB-side node Y and Z) is sampled to VCM through a purging T-switch. The switch on each node is the narrowest nfet the kit draws, so that its drain junction, which sets the droop, is as small as it can be. The SAR logic is SystemVerilog for sky130_fd_sc_hd and runs inside the whole-circuit transient through ngspice's d_cosim and Verilator.
 
-While the T-switch holds, its middle node is kept at VCM and the gate of the node device M1 at ground, so M1's channel stays off. Because X, Y and Z are all sampled at VCM, this does not remove M1's drain-source voltage during the conversion: X swings over about 0.31 V to 1.24 V and Y over 0.42 V to 1.49 V against the middle node at VCM, so M1 sees up to about 0.5 V. Droop is set by M1's drain junction either way, which is why a copy with plain switches droops about as much (droop_plain). The switch's on-resistance is about 3.5 Mohm at ss_cold, near threshold, which still settles X in the 455 us sample.
+While the T-switch holds, its middle node is kept at VCM and the gate of the node device M1 at ground, so M1's channel stays off. Because X, Y and Z are all sampled at VCM, this does not remove M1's drain-source voltage during the conversion: X swings over about 0.44 V to 1.26 V and Y over 0.47 V to 1.49 V against the middle node at VCM, so M1 sees up to about 0.5 V. Droop is set by M1's drain junction either way, which is why a copy with plain switches droops about as much (droop_plain). The switch's on-resistance is about 3.5 Mohm at ss_cold, near threshold, which still settles X in the 455 us sample.
 
 The converter has three full-scale ranges and an offset trim, set by the host's mode pins and described under Modes.
 
@@ -81,7 +81,7 @@ The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in 
 
 The drawn block has its own sign-off configuration, `signoff/cdac.toml`, which holds DRC, LVS and the droop row on its extraction. In `signoff/jackdaw.toml` cdac carries its layout, so the droop, conversion, power, offset and comparator benches simulate the extracted array, while every other block is simulated from its schematic. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, so the rows below that name the extracted array read that way in its report although cdac is simulated from its extraction.
 
-Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low, with 28 codes left at ss_cold and 0 mmHg and 157 codes at ff_hot and 520 mmHg. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
+Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low. In the CI run of commit 6bab79e the base range at trim = 1000 gives code 27 at ss_cold and 0 mmHg and code 866 at ff_hot and 520 mmHg, which leaves 27 codes of margin below the window and 157 above it, up to the top code 1023. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
 
 ## Model
 
@@ -91,7 +91,7 @@ The model bench (`model`) takes every parameter from block runs at the corner an
 
 ## Results
 
-Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 7283adc, unless another run is named beside it. signoff/cdac.toml ended SIGNOFF PASS and signoff/jackdaw.toml SIGNOFF OPEN, with only the CDS rows open. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet, `doc/datasheet.rst`, gives them as a reference manual with the main curves.
+Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 6bab79e, unless another run is named beside it. signoff/cdac.toml ended SIGNOFF PASS and signoff/jackdaw.toml SIGNOFF OPEN, with only the CDS rows open. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet gives them as a reference manual with the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -101,19 +101,19 @@ Each figure below comes from the CI run (`.ci/run` from a fresh clone with an em
 | codes_fine_corners | 2 LSB | 0.5 LSB | 0 LSB | 0.75 LSB | conversion_fine, extracted |
 | codes_coarse_typical (fit error, 0 to 520 mmHg) | 1 LSB | 0 LSB | | | conversion_coarse, extracted |
 | codes_coarse_corners | 2 LSB | 0 LSB | 0.5 LSB | 0.5 LSB | conversion_coarse, extracted |
-| model_agreement | 1 LSB | 1 LSB | 1 LSB | 0 LSB | conversion, model and extracted |
-| inl, worst of 10 samples | 1 LSB | 0.32 LSB | 0.23 LSB | 0.34 LSB | model |
-| dnl, worst of 10 samples | 0.75 LSB | 0.31 LSB | 0.38 LSB | 0.25 LSB | model |
+| model_agreement | 1 LSB | 0 LSB | 1 LSB | 0 LSB | conversion, model and extracted |
+| inl, worst of 10 samples | 1 LSB | 0.32 LSB | 0.27 LSB | 0.37 LSB | model |
+| dnl, worst of 10 samples | 0.75 LSB | 0.31 LSB | 0.44 LSB | 0.25 LSB | model |
 | code_noise | 0.7 LSB | 0.47 LSB | 0.45 LSB | 0.51 LSB | model, comparator noise an estimate from .noise |
-| code_noise_fine | 0.7 LSB | 0.50 LSB | 0.48 LSB | 0.53 LSB | model, comparator noise an estimate from .noise |
-| droop, 10 ms, 70 C | 0.5 LSB | | | 0.208 LSB | droop, extracted |
-| droop_fine, 10 ms, 70 C | 0.5 LSB | | | 0.415 LSB | droop, extracted |
-| droop_temperature, 10 ms, 0 C to 70 C | 0.5 LSB | | | 0.0032 to 0.208 LSB | droop, extracted |
-| droop_10sps, 100 ms (stretch) | 0.5 LSB | | | 2.08 LSB, missed | droop, extracted |
-| droop_plain, plain switches | printed | | | 0.227 LSB | droop, schematic copy |
+| code_noise_fine | 0.7 LSB | 0.50 LSB | 0.49 LSB | 0.53 LSB | model, comparator noise an estimate from .noise |
+| droop, 10 ms, 70 C | 0.5 LSB | | | 0.195 LSB | droop, extracted |
+| droop_fine, 10 ms, 70 C | 0.5 LSB | | | 0.389 LSB | droop, extracted |
+| droop_temperature, 10 ms, 0 C to 70 C | 0.5 LSB | | | 0.0032 to 0.195 LSB | droop, extracted |
+| droop_10sps, 100 ms (stretch) | 0.5 LSB | | | 1.95 LSB, missed | droop, extracted |
+| droop_plain, plain switches | printed | | | 0.213 LSB | droop, schematic copy |
 | analog power | 30 nW | 4.72 nW | | | power, extracted |
 | power_ranges, fine and coarse (stretch) | 30 nW | 6.92 nW, 3.63 nW | | | power_ranges, extracted |
-| offset_sigma (stretch), 20 samples | 3 mV | 2.04 mV | | | offset, extracted |
+| offset_sigma (stretch), 20 samples | 3 mV | 2.34 mV | | | offset, extracted |
 | logic bench failures | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | outputs unknown after reset | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | flow_route | 0 | 0 violations | | | flow, routed |
@@ -128,17 +128,17 @@ All five planted faults were caught in that run: the one-unit bridge misses code
 
 | Range, corner | Trim | Codes at the five pressures | Model codes | X through a conversion | Y through a conversion |
 |---|---|---|---|---|---|
-| base, tt | 1000 | 123, 259, 395, 531, 667 | 124, 259, 395, 531, 667 | 0.500 to 1.076 V | 0.531 to 1.353 V |
-| base, ss_cold | 1000 | 27, 146, 265, 384, 502 | 27, 146, 265, 383, 502 | 0.441 to 0.962 V | 0.474 to 1.220 V |
+| base, tt | 1000 | 123, 259, 395, 531, 667 | the same | 0.500 to 1.076 V | 0.531 to 1.353 V |
+| base, ss_cold | 1000 | 27, 146, 265, 384, 502 | 28, 146, 265, 384, 502 | 0.441 to 0.962 V | 0.474 to 1.220 V |
 | base, ff_hot | 1000 | 239, 396, 552, 709, 866 | the same | 0.620 to 1.262 V | 0.848 to 1.488 V |
 | fine, tt | 1000 | 231, 367, 504, 640, 776 | 232, 368, 504, 640, 776 | 0.544 to 1.080 V | 0.706 to 1.127 V |
-| fine, ss_cold | 1011 | 231, 350, 469, 588, 707 | 232, 350, 469, 588, 706 | 0.454 to 0.930 V | 0.614 to 1.015 V |
+| fine, ss_cold | 1011 | 231, 350, 469, 588, 707 | 232, 351, 469, 588, 707 | 0.454 to 0.930 V | 0.614 to 1.015 V |
 | fine, ff_hot | 0100 | 207, 364, 521, 678, 834 | 208, 364, 521, 677, 834 | 0.628 to 1.284 V | 0.866 to 1.239 V |
 | coarse, tt | 1111 | 180, 248, 316, 384, 452 | 181, 249, 317, 385, 453 | 0.554 to 1.026 V | 0.480 to 1.354 V |
-| coarse, ss_cold | 1111 | 132, 191, 251, 310, 369 | 133, 192, 251, 311, 370 | 0.474 to 0.917 V | 0.420 to 1.219 V |
+| coarse, ss_cold | 1111 | 132, 191, 251, 310, 369 | 133, 193, 252, 311, 371 | 0.474 to 0.917 V | 0.420 to 1.219 V |
 | coarse, ff_hot | 1111 | 238, 316, 394, 473, 551 | 239, 317, 396, 474, 552 | 0.639 to 1.132 V | 0.527 to 1.487 V |
 
-The pressures are 0, 130, 260, 390 and 520 mmHg in the base and coarse ranges and 0, 65, 130, 195 and 260 mmHg in the fine range (conversion benches, extracted, and the model beside them). The fine range converts 2.10 codes/mmHg at tt and the coarse range 0.52, against 1.05 in the base range. The trim search brings the fine range's code at 0 mmHg to 207 to 231 against its target of 220, in two conversions at each corner. In the coarse range the trim reaches 112 codes at most, so every corner ends at trim = 1111, 112 codes above its code at trim = 1000. The model agrees with the transistors within 1 LSB in every range and corner but the coarse range at ff_hot, where it is 2 LSB high at 260 mmHg. model_agreement judges the base range only.
+The pressures are 0, 130, 260, 390 and 520 mmHg in the base and coarse ranges and 0, 65, 130, 195 and 260 mmHg in the fine range (conversion benches, extracted, and the model beside them). The fine range converts 2.10 codes/mmHg at tt and the coarse range 0.52, against 1.05 in the base range. The trim search brings the fine range's code at 0 mmHg to 207 to 231 against its target of 220, in one conversion at tt and two at ss_cold and ff_hot. In the coarse range the trim reaches 112 codes at most, so every corner ends at trim = 1111, 112 codes above its code at trim = 1000. The model agrees with the transistors within 1 LSB in every range and corner but the coarse range at ss_cold and ff_hot, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. model_agreement judges the base range only.
 
 Through the conversion and the swap back at its end, DRVS stays between -0.061 V and 2.171 V at ff_hot in the base range (VDD + 0.19 V for about 2 ns at the swap back), and DRVR between -0.043 V and 2.033 V. The drive_switch testbench alone gives a smaller excursion, because it has no DAC plates returning to the start vector beside it.
 
@@ -150,23 +150,23 @@ At tt the transistor transitions lie within 0.28 LSB of the model's at 255/256 a
 
 ### Power
 
-The analog power at tt is 1.09 nW from VDDA, 3.60 nW from VREF and 0.03 nW from VCM, each the delivered charge times its source's voltage. In the fine range it is 6.92 nW (4.85 nW from VDDA, 1.60 nW from VREF, 0.46 nW from VCM), because the comparator then charges about 1 pF more on each drain at every decision, and in the coarse range 3.63 nW. The logic interface buffers draw 0.29 nW from VDDD, which is reported apart (power and power_ranges, extracted). The routed SAR logic draws 4.29 nW at 1.1 kHz in OpenSTA's report at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000 (flow, routed). The whole macro therefore takes 9.29 nW at tt in the base range, 92.9 pJ a conversion, and 148 fJ a conversion step, taking 9.29 effective bits from the model's code noise at tt.
+The analog power at tt is 1.10 nW from VDDA, 3.60 nW from VREF and 0.03 nW from VCM, each the delivered charge times its source's voltage. In the fine range it is 6.92 nW (4.86 nW from VDDA, 1.60 nW from VREF, 0.46 nW from VCM), because the comparator then charges about 1 pF more on each drain at every decision, and in the coarse range 3.63 nW. The logic interface buffers draw 0.29 nW from VDDD, which is reported apart (power and power_ranges, extracted). The routed SAR logic draws 4.29 nW at 1.1 kHz in OpenSTA's report at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000 (flow, routed). The whole macro therefore takes 9.30 nW at tt in the base range (analog power, pin buffers and logic), 93.0 pJ a conversion at 100 S/s, and 149 fJ a conversion step. The step divides the energy of a conversion by 2 to the power of 9.28 effective bits, which are 10 bits less log2 of the model's code noise at tt (0.4749 LSB) over that of quantization alone (0.289 LSB).
 
 ### Comparator
 
-The comparator noise estimate is 178 uV rms at tt, 155 uV at ss_cold and 210 uV at ff_hot in the base and coarse ranges (0.32 to 0.40 LSB at X), and 99 uV, 88 uV and 113 uV in the fine range (0.37 to 0.43 fine LSB). The integration window, from the strobe until the drains have fallen 0.3 V, grows from 8.6 ns to 55 ns at tt with the fine range's capacitors (model bench, schematic comparator, an estimate from .noise). The comparator testbench at tt decides +-2 LSB correctly in both settings, with a delay of 31 ns, or 111 ns in the fine range (`make blocks` in the same CI run).
+The comparator noise estimate is 178 uV rms at tt, 155 uV at ss_cold and 210 uV at ff_hot in the base and coarse ranges (0.32 to 0.40 LSB at X), and 99 uV, 88 uV and 113 uV in the fine range (0.37 to 0.43 fine LSB). The integration window, from the strobe until the drains have fallen 0.3 V, grows from 8.6 ns to 55 ns at tt with the fine range's capacitors (model bench, schematic comparator, an estimate from .noise). The comparator testbench at tt decides +-2 LSB correctly in both settings, with a delay of 31 ns, or 143 ns in the fine range (`make blocks` in the same CI run, extracted).
 
-The offset sigma is 2.04 mV over the 20 fixed-seed samples (offset, extracted). It was 1.51 mV before the drive switch and the DAC driver were redrawn and 2.60 mV in the run of commit 459080c, with the same comparator circuit. That rise was a new mismatch draw: ngspice draws each device's mismatch in netlist order, so every change ahead of the comparator in the netlist gives it new draws, and 20 samples estimate a sigma to about 16 %. The present comparator adds the fine range's switched capacitors, which moves the draws again. `make offset-100` runs 100 samples at tt. At commit 33d4cd1 it gave a sigma of 2.08 mV (95 % interval 1.83 to 2.42 mV) and a mean of 0.52 mV, with samples from -2.82 mV to 6.36 mV (offset, extracted). The decode devices added to trim_driver after that commit sit ahead of the comparator in the netlist, so the 20 samples of CI are drawn anew from that commit on.
+The offset sigma is 2.34 mV over the 20 fixed-seed samples (offset, extracted). It was 2.60 mV in the run of commit 459080c and 2.04 mV in the CI run of commit 7283adc. ngspice draws each device's mismatch in netlist order, so every change ahead of the comparator in the netlist gives it new draws, and 20 samples estimate a sigma to about 16 %. The fine range's switched capacitors in the comparator moved the draws after 459080c, and the decode devices added to trim_driver after commit 33d4cd1 moved them again. `make offset-100` runs 100 samples at tt. At commit 33d4cd1, whose circuit is that of 7283adc, it gave a sigma of 2.08 mV (95 % interval 1.83 to 2.42 mV) and a mean of 0.52 mV, with samples from -2.82 mV to 6.36 mV (offset, extracted). The 2.34 mV of this run's new draws lies inside that interval.
 
 ### Droop
 
-X sets the droop at every temperature, now that CZ carries 128 units. Each node carries one 0.42/0.15 um drain, which leaks about 72 fA at ff_hot and 70 C on X, Y and Z alike, and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.208 LSB at 70 C to 0.079 LSB at 60 C, 0.030 LSB at 50 C, 0.012 LSB at 40 C and 0.0032 LSB at 0 C. In the fine range X droops 0.415 LSB and Z 0.412 LSB over 10 ms, each against the fine range's LSB at X, and Y 0.013 LSB. The difference X - Z, which is what the comparator sees, drifts 0.0011 LSB in the base range and 0.0022 LSB in the fine range because both nodes leak alike. The copy with plain switches droops 0.227 LSB, because every node is sampled at VCM and the purge of the middle node changes only the channel current. Over 100 ms the droop is 2.08 LSB, so the stretch row at 10 S/s is missed.
+X sets the droop at every temperature, now that CZ carries 128 units. Each node carries one 0.42/0.15 um drain, which leaks about 68 fA at ff_hot and 70 C on X, Y and Z alike, and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.195 LSB at 70 C to 0.074 LSB at 60 C, 0.028 LSB at 50 C, 0.011 LSB at 40 C and 0.0032 LSB at 0 C. In the fine range X droops 0.389 LSB and Z 0.387 LSB over 10 ms, each against the fine range's LSB at X, and Y 0.012 LSB. The difference X - Z, which is what the comparator sees, drifts 0.0010 LSB in the base range and 0.0021 LSB in the fine range because both nodes leak alike. The copy with plain switches droops 0.213 LSB, because every node is sampled at VCM and the purge of the middle node changes only the channel current. Over 100 ms the droop is 1.95 LSB, so the stretch row at 10 S/s is missed (droop, extracted, with the junction currents from the same bench).
 
 ### Array and logic
 
-On the extracted array the LSB side weighs 0.9998 of one MSB unit at tt, the coupling from X to Y beyond the bridge is -0.111 fF, and the trim groups weigh 3.998, 1.999, 1.000 and 1.000 units (weights, `signoff sim signoff/cdac.toml weights --corner tt` at commit 4dee9e1, whose array and layout are those of this run, extracted). C_X is 7.45 pF and C_Z 8.90 pF at tt with the sensor at 0 mmHg (model bench).
+On the extracted array the LSB side weighs 0.9998 of one MSB unit at tt, the coupling from X to Y beyond the bridge is -0.111 fF, and the trim groups weigh 3.998, 1.999, 1.000 and 1.000 units (weights, `signoff sim signoff/cdac.toml weights --corner tt` at commit 4dee9e1, extracted, whose layout differs from this run's only in the node switches' node-side drain, then 0.29 um long). C_X is 7.45 pF and C_Z 8.90 pF at tt with the sensor at 0 mmHg (model bench).
 
-The SAR logic routes to 160 cells (41 registers). Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
+The SAR logic synthesises to 160 cells and routes to 183 besides tap and fill cells, among them 41 registers, 42 timing repair buffers and 5 clock buffers (flow, routed). Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
 
 signoff/pending holds the two CDS rows and the CDS fault, because correlated double sampling is not built yet.
 
