@@ -685,19 +685,23 @@ Main curves
 
 .. figure:: codes.png
 
-   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 459080c (``python3 doc/plots.py build/signoff/jackdaw``).
+   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+
+.. figure:: ranges.png
+
+   Codes against pressure in the fine range (0 to 260 mmHg, circles) and the coarse range (0 to 520 mmHg, squares) at tt, ss_cold and ff_hot, each after the trim search at 0 mmHg, with the trim it chose in the legend (transistors, extracted). The lower panel gives each code's distance from the host's two-point fit through the codes at the window's ends, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: linearity.png
 
-   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. The table gives the worst of the 10 mismatch samples instead. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py from the CI run of commit 459080c (``python3 doc/plots.py build/signoff/jackdaw``).
+   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. The table gives the worst of the 10 mismatch samples instead. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_time.png
 
-   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted), its schematic copy and a schematic copy with plain switches. Each colour and line style holds two lines, for Y at the low and the high end of its swing, which coincide. The schematic T-switch copy and the plain copy coincide too (0.283 LSB on Z over 10 ms), because every node is sampled at VCM, so the gap to the extracted array comes from the extraction and not from the switch. Drawn by doc/plots.py from the CI run of commit 459080c (``python3 doc/plots.py build/signoff/jackdaw``).
+   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted), its schematic copy and a schematic copy with plain switches. Each colour and line style holds two lines, for Y at the low and the high end of its swing, which coincide. On the extracted array X and Z drift alike (0.195 LSB on X over 10 ms), so X - Z, which the comparator sees, moves 0.001 LSB. The schematic T-switch copy and the plain copy coincide (0.213 LSB on Z over 10 ms), because every node is sampled at VCM, so the gap to the extracted array comes from the extraction and not from the switch. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_temperature.png
 
-   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (Z) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py from the CI run of commit 459080c (``python3 doc/plots.py build/signoff/jackdaw``).
+   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (X) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: cdac_layout.png
 

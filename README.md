@@ -184,4 +184,4 @@ Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Mag
 
 `make crossings` runs each block's bench, the droop bench and the conversion in the base and fine ranges at three corners that cross the specification's pairings (Range crossings in the documentation). `make spread` converts in the base range with the sensor's base capacitance 60 fF low and high, before and after the trim. `make carries` bisects the transistor transitions around the carries 255/256 and 511/512 beside the model's. `make offset-100` runs the offset over 100 samples. None of them is part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 7283adc took 3434 s on 8 cores, against an aim of 30 minutes, so the aim is missed. The spec rows took 1553 s and the planted faults 1486 s, because signoff runs each fault's rows one simulation at a time and the Cye fault reruns the model at three corners over 10 samples. Runs of `make spread`, `make carries` and `make crossings` shared the machine for the last 30 minutes of that CI run. The run of commit 459080c took 893 s.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 6bab79e took 1931 s on 8 cores, against an aim of 30 minutes, so the aim is missed by 131 s. In signoff/jackdaw.toml the spec rows took 632 s and the planted faults 1052 s, because signoff runs each fault's rows one simulation at a time and the Cye fault reruns the model at three corners over 10 samples. No other simulation shared the machine during that run. The run of commit 7283adc took 3434 s with other runs beside it, and the CI run of commit e94d9fc failed because one conversion at tt stalled for 30 minutes (Conversion stalled on a supply's branch current in the design failures).
