@@ -111,12 +111,12 @@ The first circuit that converted at every corner was read as netlists, benches a
    * - CR1
      - The droop row was met by a pd2nw diode that cancelled the node switch's n+ drain at exactly 70 C. The two junctions do not share a temperature slope, so between 40 C and 65 C the residue was 20 to 100 times the figure at 70 C, and a diode at half or twice its modelled leakage left 0.47 and 0.94 LSB.
      - blocks droop on silicon
-     - The node switch is the narrowest nfet the kit draws (0.42/0.15 um, 0.1218 um2 and 1.42 um of drain, the same as the extraction reads), and no balancing junction is left, so no figure rests on a cancellation.
+     - The node switch is the narrowest nfet the kit draws (0.42/0.15 um, 0.1218 um2 and 1.42 um of drain, the same as the extraction reads), and no balancing junction is left, so no figure rests on a cancellation. The node-side drain was later shortened to 0.265 um (0.1113 um2 and 1.37 um), the least that the contact rules allow, which cut each node's leakage by about 6 %.
      - droop and droop_temperature rows (ff, 0 C to 70 C, extracted array) in signoff/jackdaw.toml; droop row in signoff/cdac.toml. With no balancing junction, the halved and doubled copies have nothing to vary.
    * - CR2
      - The balancing diode was 0.29 x 0.43 um, below the smallest pd2nw the kit draws.
      - blocks layout
-     - The diode is gone. Every device is drawn by the kit's generators at its schematic size.
+     - The diode is gone. Every device is drawn by the kit's generators at its schematic size. The node switch's node-side drain was later redrawn shorter in a copy of the generator's cell, with the schematic's ad and pd to match.
      - LVS of the drawn array in signoff/cdac.toml
    * - CR3
      - VREF and VCM had no decoupling on chip. VCM dipped when sample fell, and X-Z kicked 2 to 3 mV apart after each strobe, with 40 to 320 uV left at 10 ns.
