@@ -106,3 +106,6 @@ build/cosim/sar_cosim.so: rtl/sar_cosim.v rtl/sar_logic.sv
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen ../../rtl/sar_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+	@# the harness wires the d_cosim outputs in the order that Verilator lists the ports
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/sar_cosim_obj_dir/outputs.h | tr '\n' ' ')" = "readout to_core " \
+	  || { echo "$@: outputs not listed as readout, to_core"; cat $(@D)/sar_cosim_obj_dir/outputs.h; rm -f $@; exit 1; }

@@ -1,6 +1,6 @@
 * converter testbench around cdc_core, shared by the conversion and power benches
-* the including deck sets p_mmhg, fsr, trim, release and sensor_base, and defines the model sar_logic (d_cosim)
-* fsr and trim are the host's mode pins; a reset released in the low phase of the clock lets the
+* the including deck sets p_mmhg, fsr, trim, cds, release and sensor_base, and defines the model sar_logic (d_cosim)
+* fsr, trim and cds are the host's mode pins; a reset released in the low phase of the clock lets the
 * first conversion take them, where one released in the high phase starts in the reset mode
 .param period={1/1.1k}
 .param edge=10n
@@ -32,6 +32,7 @@ vtrim3 trim3_pin 0 {vdd*floor(trim/8)}
 vtrim2 trim2_pin 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1_pin 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0_pin 0 {vdd*(trim-2*floor(trim/2))}
+vcds cds_pin 0 {vdd*cds}
 
 * sensor and converter
 xsensor x drvs 0 sensor p_mmhg={p_mmhg} base={sensor_base}
@@ -39,18 +40,19 @@ xcore x drvs clk rst_n sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 da
 + fsr1 fsr0 trim3 trim2 trim1 trim0 comp vref vcm vdda vddd 0 cdc_core
 
 * logic through d_cosim
-ain [clk rst_n comp fsr1_pin fsr0_pin trim3_pin trim2_pin trim1_pin trim0_pin]
-+ [clk_d rst_d comp_d hfsr1_d hfsr0_d htrim3_d htrim2_d htrim1_d htrim0_d] to_digital
+* the library lists its outputs by width, so the readout comes ahead of the core's pins
+ain [clk rst_n comp fsr1_pin fsr0_pin trim3_pin trim2_pin trim1_pin trim0_pin cds_pin]
++ [clk_d rst_d comp_d hfsr1_d hfsr0_d htrim3_d htrim2_d htrim1_d htrim0_d hcds_d] to_digital
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-alogic [clk_d rst_d comp_d hfsr1_d hfsr0_d htrim3_d htrim2_d htrim1_d htrim0_d]
-+ [sample_d drive_d compen_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
-+ fsr1_d fsr0_d trim3_d trim2_d trim1_d trim0_d
-+ code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range1_d range0_d valid_d] sar_logic
+alogic [clk_d rst_d comp_d hfsr1_d hfsr0_d htrim3_d htrim2_d htrim1_d htrim0_d hcds_d]
++ [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range1_d range0_d pol_d valid_d
++ sample_d drive_d compen_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
++ fsr1_d fsr0_d trim3_d trim2_d trim1_d trim0_d] sar_logic
 aout [sample_d drive_d compen_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
 + fsr1_d fsr0_d trim3_d trim2_d trim1_d trim0_d]
 + [sample drive compen dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 fsr1 fsr0 trim3 trim2 trim1 trim0] to_analog
-acode [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range1_d range0_d valid_d]
-+ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range1 range0 valid] to_analog
+acode [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range1_d range0_d pol_d valid_d]
++ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range1 range0 pol valid] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 * the readout pins only carry the code to the measurements
@@ -66,6 +68,7 @@ ccode1 code1 0 10f
 ccode0 code0 0 10f
 crange1 range1 0 10f
 crange0 range0 0 10f
+cpol pol 0 10f
 cvalid valid 0 10f
 
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6

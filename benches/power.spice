@@ -2,7 +2,7 @@ power over conversions 2 and 3 at 100 S/s
 .include ../spice/cdac.spice
 .include ../spice/cdc_core.spice
 .include sensor.spice
-.param p_mmhg=260 fsr=0 trim=8 release=50u sensor_base=1.6p
+.param p_mmhg=260 fsr=0 trim=8 cds=0 release=50u sensor_base=1.6p
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 .include harness.spice
 

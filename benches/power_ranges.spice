@@ -3,7 +3,7 @@ power over conversions 2 and 3 at 100 S/s in the range that the row sets
 .include ../spice/cdc_core.spice
 .include sensor.spice
 * fsr comes from the row, and conversion 1 runs in the reset range
-.param p_mmhg=260 trim=8 release=50u sensor_base=1.6p
+.param p_mmhg=260 trim=8 cds=0 release=50u sensor_base=1.6p
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 .include harness.spice
 

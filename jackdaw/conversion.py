@@ -21,7 +21,7 @@ DECK = """* conversion at {pressure} mmHg
 .param p_mmhg={pressure}
 .model sar_logic d_cosim simulation="./sar_cosim.so"
 .include "{root}/benches/harness.spice"
-.param fsr={fsr} trim={trim} release={release} sensor_base={sensor_base}
+.param fsr={fsr} trim={trim} cds=0 release={release} sensor_base={sensor_base}
 
 * one conversion after reset, read on the next cycle 0
 .tran 1u {stop} 0 {max_step}

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module sar_cosim (
-    input  wire [8:0]  inputs,
-    output wire [31:0] outputs
+    input  wire [9:0]  inputs,
+    output wire [18:0] to_core,
+    output wire [13:0] readout
 );
 
     wire       sample;
@@ -13,14 +14,16 @@ module sar_cosim (
     wire [3:0] core_trim;
     wire [9:0] code;
     wire [1:0] range;
+    wire       pol;
     wire       valid;
 
     sar_logic logic_core (
-        .clk       (inputs[8]),
-        .rst_n     (inputs[7]),
-        .comp      (inputs[6]),
-        .fsr       (inputs[5:4]),
-        .trim      (inputs[3:0]),
+        .clk       (inputs[9]),
+        .rst_n     (inputs[8]),
+        .comp      (inputs[7]),
+        .fsr       (inputs[6:5]),
+        .trim      (inputs[4:1]),
+        .cds       (inputs[0]),
         .sample    (sample),
         .drive     (drive),
         .compen    (compen),
@@ -29,9 +32,11 @@ module sar_cosim (
         .core_trim (core_trim),
         .code      (code),
         .range     (range),
+        .pol       (pol),
         .valid     (valid)
     );
 
-    assign outputs = {sample, drive, compen, dac, core_fsr, core_trim, code, range, valid};
+    assign to_core = {sample, drive, compen, dac, core_fsr, core_trim};
+    assign readout = {code, range, pol, valid};
 
 endmodule

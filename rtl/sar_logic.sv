@@ -6,6 +6,7 @@ module sar_logic (
     input  logic       comp,
     input  logic [1:0] fsr,
     input  logic [3:0] trim,
+    input  logic       cds,
     output logic       sample,
     output logic       drive,
     output logic       compen,
@@ -14,6 +15,7 @@ module sar_logic (
     output logic [3:0] core_trim,
     output logic [9:0] code,
     output logic [1:0] range,
+    output logic       pol,
     output logic       valid
 );
 
@@ -30,12 +32,25 @@ module sar_logic (
     logic [9:0] decided;
     logic [3:0] trim_shift;
     logic       starting;
+    logic       cds_held;
+    logic       polarity;
+    logic       polarity_next;
+    logic [9:0] flip;
+    logic [9:0] removed;
 
     assign dac = plates ^ START;
     assign core_trim = trim_shift ^ TRIM_MIDDLE;
 
+    // A pol = 1 conversion inverts the plates and the drive, so its DAC adds the charge that a
+    // pol = 0 conversion removes. The steps below run in pol = 0 terms on removed.
+    assign flip = {10{polarity}};
+    assign removed = dac ^ flip;
+
     // trial is one-hot on the bit under test and zero in cycle 0
-    assign decided = comp ? dac : dac & ~trial;
+    assign decided = (comp ^ polarity) ? removed : removed & ~trial;
+
+    // CDS opens with a pol = 0 conversion and alternates after it
+    assign polarity_next = cds && cds_held && !polarity;
 
     // The mode is taken on the rising edge that starts a sample: the one that ends a
     // conversion, or the first one after rst_n is released while the clock is low.
@@ -46,9 +61,13 @@ module sar_logic (
         if (!rst_n) begin
             core_fsr   <= '0;
             trim_shift <= '0;
+            cds_held   <= 1'b0;
+            polarity   <= 1'b0;
         end else if (starting) begin
             core_fsr   <= (fsr == 2'b11) ? 2'b00 : fsr;
             trim_shift <= trim ^ TRIM_MIDDLE;
+            cds_held   <= cds;
+            polarity   <= polarity_next;
         end
     end
 
@@ -62,30 +81,34 @@ module sar_logic (
             compen     <= 1'b0;
             code       <= '0;
             range      <= '0;
+            pol        <= 1'b0;
             valid      <= 1'b0;
         end else if (trial == '0) begin
             // Stay in cycle 0 until its falling edge has ended the sample. This only
             // happens when rst_n is released while the clock is low.
             if (sample_done) begin
                 trial      <= 10'b10000_00000;
-                plates     <= 10'b10000_00000 ^ START;
+                plates     <= 10'b10000_00000 ^ START ^ flip;
                 sample_end <= 1'b1;
-                drive      <= 1'b1;
+                drive      <= !polarity;
                 compen     <= 1'b1;
                 valid      <= 1'b0;
             end
         end else if (trial[0]) begin
+            // the next sample takes the drive level that its polarity converts from, so in
+            // CDS the drive swaps once a conversion and never back
             trial      <= '0;
-            plates     <= '0;
+            plates     <= {10{polarity_next}};
             sample_end <= 1'b0;
-            drive      <= 1'b0;
+            drive      <= polarity_next;
             compen     <= 1'b0;
             code       <= decided;
             range      <= core_fsr;
+            pol        <= polarity;
             valid      <= 1'b1;
         end else begin
             trial  <= trial >> 1;
-            plates <= (decided | (trial >> 1)) ^ START;
+            plates <= (decided | (trial >> 1)) ^ START ^ flip;
         end
     end
 
