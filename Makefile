@@ -35,7 +35,7 @@ blocks: netlist layout
 CROSSINGS := ff_hot_low_supply,ss_cold_cap_low,ff_hot_cap_high
 
 crossings: netlist cosim layout
-	@for bench in $(BLOCK_BENCHES) droop conversion conversion_fine; do \
+	@for bench in $(BLOCK_BENCHES) droop conversion conversion_fine conversion_cds; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; done
 
 # the base range with the sensor's base capacitance 60 fF low and high, before and after the trim

@@ -21,25 +21,43 @@ DECK = """* conversion at {pressure} mmHg
 .param p_mmhg={pressure}
 .model sar_logic d_cosim simulation="./sar_cosim.so"
 .include "{root}/benches/harness.spice"
-.param fsr={fsr} trim={trim} cds=0 release={release} sensor_base={sensor_base}
+.param fsr={fsr} trim={trim} cds={cds} release={release} sensor_base={sensor_base}
 
-* one conversion after reset, read on the next cycle 0
+* conversions after reset, each read on the cycle 0 that follows it
 .tran 1u {stop} 0 {max_step}
 {measures}
-* extremes through the hold and the swap back at the end of the conversion
-.meas tran y_min min v(xcore.xcdac.y) from={hold} to={end}
-.meas tran y_max max v(xcore.xcdac.y) from={hold} to={end}
-.meas tran x_min min v(x) from={hold} to={end}
-.meas tran x_max max v(x) from={hold} to={end}
-.meas tran drvs_min min v(drvs) from={hold} to={end}
-.meas tran drvs_max max v(drvs) from={hold} to={end}
-.meas tran drvr_min min v(xcore.drvr) from={hold} to={end}
-.meas tran drvr_max max v(xcore.drvr) from={hold} to={end}
+* the pfets that pass drvs and vdac have their wells on vref
+.meas tran drvs_above_vref max par('v(drvs)-v(vref)') from={start} to={end}
+.meas tran vdac_above_vref max par('v(xcore.vdac)-v(vref)') from={start} to={end}
 .end
 """
 
+CONVERSION_MEASURES = """* conversion {index}
+{reads}
+{held}
+* extremes through the hold and the drive's swap at the end of the conversion
+.meas tran {prefix}y_min min v(xcore.xcdac.y) from={hold} to={end}
+.meas tran {prefix}y_max max v(xcore.xcdac.y) from={hold} to={end}
+.meas tran {prefix}x_min min v(x) from={hold} to={end}
+.meas tran {prefix}x_max max v(x) from={hold} to={end}
+.meas tran {prefix}drvs_min min v(drvs) from={hold} to={end}
+.meas tran {prefix}drvs_max max v(drvs) from={hold} to={end}
+.meas tran {prefix}drvr_min min v(xcore.drvr) from={hold} to={end}
+.meas tran {prefix}drvr_max max v(xcore.drvr) from={hold} to={end}
+* and through the bit decisions alone
+.meas tran {prefix}y_decisions_min min v(xcore.xcdac.y) from={hold} to={decided}
+.meas tran {prefix}y_decisions_max max v(xcore.xcdac.y) from={hold} to={decided}
+.meas tran {prefix}x_decisions_min min v(x) from={hold} to={decided}
+.meas tran {prefix}x_decisions_max max v(x) from={hold} to={decided}"""
+
 RANGE_BITS = ["range1", "range0"]
-EXTREMES = ["y_min", "y_max", "x_min", "x_max", "drvs_min", "drvs_max", "drvr_min", "drvr_max"]
+TAGS = RANGE_BITS + ["pol", "valid"]
+HELD_FSR = ["fsr1", "fsr0"]
+HELD_TRIM = ["trim3", "trim2", "trim1", "trim0"]
+EXTREMES = ["y_min", "y_max", "x_min", "x_max", "drvs_min", "drvs_max", "drvr_min", "drvr_max",
+            "y_decisions_min", "y_decisions_max", "x_decisions_min", "x_decisions_max"]
+RISES = ["drvs_above_vref", "vdac_above_vref"]
+PREFIXES = ("", "second_")
 
 
 @dataclass(frozen=True)
@@ -47,8 +65,9 @@ class Mode:
     """A range of the converter and how its bench runs it.
 
     The base range keeps the reset that its signed-off figures were run with, released in the
-    clock's high phase, so the first conversion runs in the reset mode. Every other range releases
+    clock's high phase, so the first conversion runs in the reset mode. Every other mode releases
     reset in the low phase, so the first conversion takes the mode pins, and reads one period later.
+    With cds each run converts a pair, pol = 0 then pol = 1.
     """
     name: str
     fsr: int
@@ -57,6 +76,11 @@ class Mode:
     trim_step_codes: float = 32.0
     release: float = 50e-6
     lead: float = 0.0
+    cds: int = 0
+
+    @property
+    def conversions(self):
+        return 2 if self.cds else 1
 
 
 MODES = {
@@ -64,6 +88,7 @@ MODES = {
     "fine": Mode("fine", 1, (0, 65, 130, 195, 260), target=220, trim_step_codes=64.0, release=500e-6, lead=PERIOD),
     "coarse": Mode("coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD),
     "spread": Mode("spread", 0, (0, 520), target=200, release=500e-6, lead=PERIOD),
+    "cds": Mode("cds", 0, codes.PRESSURES_MMHG, release=500e-6, lead=PERIOD, cds=1),
 }
 SPREAD_FF = (-60, 60)
 TRIM_MIDDLE = 8
@@ -72,29 +97,64 @@ SENSOR_BASE = 1.6e-12
 
 
 def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDDLE, sensor_base=SENSOR_BASE):
-    read = 11.25 * PERIOD + mode.lead
-    measures = "\n".join(f".meas tran {name} find v({name}) at={read:.6e}" for name in BITS + RANGE_BITS + ["valid"])
-    start = mode.lead
-    return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{11.3 * PERIOD + mode.lead:.6e}",
-                       max_step=max_step, measures=measures, hold=f"{0.5 * PERIOD + start + 1e-6:.6e}",
-                       end=f"{11.1 * PERIOD + start:.6e}", fsr=mode.fsr, trim=trim, release=f"{mode.release:.6e}",
-                       sensor_base=f"{sensor_base:.6e}")
+    blocks = []
+    for index, prefix in enumerate(PREFIXES[:mode.conversions]):
+        start = 11 * index * PERIOD + mode.lead
+        read = start + 11.25 * PERIOD
+        middle = start + 5.25 * PERIOD
+        reads = "\n".join(f".meas tran {prefix}{name} find v({name}) at={read:.6e}" for name in BITS + TAGS)
+        held = "\n".join(f".meas tran {prefix}held_{name} find v({name}) at={middle:.6e}" for name in HELD_FSR + HELD_TRIM)
+        blocks.append(CONVERSION_MEASURES.format(index=index + 1, prefix=prefix, reads=reads, held=held,
+                                                 hold=f"{start + 0.5 * PERIOD + 1e-6:.6e}", end=f"{start + 11.1 * PERIOD:.6e}",
+                                                 decided=f"{start + 10.9 * PERIOD:.6e}"))
+    last = 11 * mode.conversions * PERIOD + mode.lead
+    return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{last + 0.3 * PERIOD:.6e}",
+                       max_step=max_step, measures="\n".join(blocks), start=f"{mode.lead:.6e}", end=f"{last + 0.1 * PERIOD:.6e}",
+                       fsr=mode.fsr, trim=trim, cds=mode.cds, release=f"{mode.release:.6e}", sensor_base=f"{sensor_base:.6e}")
+
+
+def registered(found, supply, prefix=""):
+    """The range, trim and polarity that the logic converted in, from the core's pins in mid-conversion and the tags."""
+    fsr = codes.code_from_bits([found[f"{prefix}held_{name}"] for name in HELD_FSR], supply)
+    trim = codes.code_from_bits([found[f"{prefix}held_{name}"] for name in HELD_TRIM], supply)
+    tag = codes.code_from_bits([found[f"{prefix}{name}"] for name in RANGE_BITS], supply)
+    polarity = codes.code_from_bits([found[f"{prefix}pol"]], supply)
+    return fsr, trim, tag, polarity
+
+
+def check_mode(found, supply, mode, trim, pressure):
+    """Fail unless every conversion of the run was registered and tagged in the mode asked for.
+
+    With cds the pair must come as pol = 0 then pol = 1. The core's range pins read 00 for fsr = 11.
+    """
+    for index, prefix in enumerate(PREFIXES[:mode.conversions]):
+        if codes.code_from_bits([found[f"{prefix}valid"]], supply) != 1:
+            raise ngspice.SimulationError(f"{pressure} mmHg: no valid code when conversion {index + 1} is read")
+        fsr, held_trim, tag, polarity = registered(found, supply, prefix)
+        expected = (mode.fsr % 3, trim, mode.fsr % 3, index if mode.cds else 0)
+        for name, seen, wanted in zip(("range pins", "trim pins", "range tag", "polarity tag"), (fsr, held_trim, tag, polarity), expected):
+            if seen != wanted:
+                raise ngspice.SimulationError(f"{pressure} mmHg: conversion {index + 1} ran with {name} {seen}, not {wanted}")
 
 
 def convert(pressure, folder, header, netlist, supply, library, max_step="2u", mode=MODES["base"], trim=TRIM_MIDDLE,
             sensor_base=SENSOR_BASE):
-    """Run one conversion and return its code and the extremes of the nodes."""
+    """Run one conversion, or a CDS pair, and return its code and the figures of the run.
+
+    A pair returns the mean of its two codes, and found["pair"] holds the pol = 0 and pol = 1 codes.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(library, folder / "sar_cosim.so")
     path = folder / "conversion.sp"
     path.write_text(deck(pressure, header, netlist, max_step, mode, trim, sensor_base))
     text = ngspice.run(path, folder / "conversion.log")
-    found = ngspice.values(text, BITS + RANGE_BITS + ["valid"] + EXTREMES)
-    if codes.code_from_bits([found["valid"]], supply) != 1:
-        raise ngspice.SimulationError(f"{pressure} mmHg: no valid code when it is read")
-    if (tag := codes.code_from_bits([found[name] for name in RANGE_BITS], supply)) != mode.fsr:
-        raise ngspice.SimulationError(f"{pressure} mmHg: the code is tagged with range {tag:02b}, not {mode.fsr:02b}")
-    return codes.code_from_bits([found[name] for name in BITS], supply), found
+    names = [prefix + name for prefix in PREFIXES[:mode.conversions]
+             for name in BITS + TAGS + EXTREMES + [f"held_{held}" for held in HELD_FSR + HELD_TRIM]]
+    found = ngspice.values(text, names + RISES)
+    check_mode(found, supply, mode, trim, pressure)
+    pair = tuple(codes.code_from_bits([found[prefix + name] for name in BITS], supply) for prefix in PREFIXES[:mode.conversions])
+    found["pair"] = pair
+    return (pair[0] if len(pair) == 1 else sum(pair) / 2), found
 
 
 def next_trim(trim, code, mode):
@@ -146,26 +206,49 @@ def main(mode):
     for tried, (code, _) in sorted(trials.items()):
         print(f"trim_search_{tried}_code = {code}")
     results = []
-    for pressure, (code, _) in zip(mode.pressures, converted):
+    for pressure, (code, found) in zip(mode.pressures, converted):
         results.append(code)
-        print(f"code_{pressure}mmhg = {code}")
+        if mode.cds:
+            for polarity, each in enumerate(found["pair"]):
+                print(f"code_pol{polarity}_{pressure}mmhg = {each}")
+            print(f"code_{pressure}mmhg = {code:.1f}")
+        else:
+            print(f"code_{pressure}mmhg = {code}")
 
     errors = codes.fit_errors(mode.pressures, results)
     for pressure, error in zip(mode.pressures, errors):
         print(f"error_{pressure}mmhg_lsb = {error:.4f}")
     for node in ("x", "y", "drvs", "drvr"):
-        print(f"{node}_lowest_v = {min(found[f'{node}_min'] for _, found in converted):.4f}")
-        print(f"{node}_highest_v = {max(found[f'{node}_max'] for _, found in converted):.4f}")
+        print(f"{node}_lowest_v = {min(found[f'{prefix}{node}_min'] for _, found in converted for prefix in PREFIXES[:mode.conversions]):.4f}")
+        print(f"{node}_highest_v = {max(found[f'{prefix}{node}_max'] for _, found in converted for prefix in PREFIXES[:mode.conversions]):.4f}")
+    for node in ("x", "y"):
+        for polarity, prefix in enumerate(PREFIXES[:mode.conversions]):
+            name = f"{node}_pol{polarity}" if mode.cds else node
+            print(f"{name}_decisions_lowest_v = {min(found[f'{prefix}{node}_decisions_min'] for _, found in converted):.4f}")
+            print(f"{name}_decisions_highest_v = {max(found[f'{prefix}{node}_decisions_max'] for _, found in converted):.4f}")
+        if mode.cds:
+            print(f"{node}_pol1_lowest_v = {min(found[f'second_{node}_min'] for _, found in converted):.4f}")
+            print(f"{node}_pol1_highest_v = {max(found[f'second_{node}_max'] for _, found in converted):.4f}")
+    for name in RISES:
+        print(f"{name}_v = {max(found[name] for _, found in converted):.4f}")
     print(f"code_error_lsb = {abs(codes.worst(errors)):.4f}")
 
     # the model at the same corner and trim, from its own block runs in this folder
     converter.trim = trim
     for line in model.describe(converter):
         print(f"model_{line}" if not line.startswith("#") else line)
-    predicted = [converter.convert(pressure) for pressure in mode.pressures]
-    for pressure, code in zip(mode.pressures, predicted):
-        print(f"model_code_{pressure}mmhg = {code}")
-        print(f"model_residue_{pressure}mmhg_lsb = {converter.residue_lsb(pressure):.3f}")
+    predicted = []
+    for pressure in mode.pressures:
+        if mode.cds:
+            pair = [converter.convert(pressure, polarity=polarity) for polarity in (0, 1)]
+            for polarity, each in enumerate(pair):
+                print(f"model_code_pol{polarity}_{pressure}mmhg = {each}")
+            predicted.append(sum(pair) / 2)
+            print(f"model_code_{pressure}mmhg = {predicted[-1]:.1f}")
+        else:
+            predicted.append(converter.convert(pressure))
+            print(f"model_code_{pressure}mmhg = {predicted[-1]}")
+            print(f"model_residue_{pressure}mmhg_lsb = {converter.residue_lsb(pressure):.3f}")
     print(f"model_agreement_lsb = {agreement(predicted, results)}")
 
 
