@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jackdaw.toml
 
-.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings spread carries offset-100 flow clean
+.PHONY: all netlist cosim layout plots datasheet-runs datasheet-plots check blocks crossings spread cds-ranges carries offset-100 flow clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim layout
@@ -41,6 +41,10 @@ crossings: netlist cosim layout
 # the base range with the sensor's base capacitance 60 fF low and high, before and after the trim
 spread: netlist cosim layout
 	signoff sim benches/spread.toml spread --corner ss_cold,ff_hot --out build/spread
+
+# CDS pairs in the fine and coarse ranges, each trimmed at 0 mmHg first
+cds-ranges: netlist cosim layout
+	signoff sim benches/cds_ranges.toml conversion_cds_fine conversion_cds_coarse --corner tt,ss_cold,ff_hot --out build/cds-ranges
 
 # transistor transitions around the carries 255/256 and 511/512 beside the model's, at tt
 carries: netlist cosim layout

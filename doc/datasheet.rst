@@ -173,6 +173,8 @@ One conversion takes 11 clock periods (10.0 ms at 1.1 kHz), and conversions foll
 
 The start vector leaves the plate of bit 4 low while sampling, so Y stays within about VCM - 15/64 VREF to VCM + 16/64 VREF through every conversion. The drive swap and the bit-9 trial share one edge, so X never moves further than half the full scale from VCM.
 
+The table gives a pol = 0 conversion, which is every conversion with cds = 0. A pol = 1 conversion inverts drive and dac[9:0] throughout (Correlated double sampling).
+
 sample falls only on a falling edge and never pulses at the rising edge of cycle 1, where the drive swaps. compen changes only on rising edges, so the comparator is never strobed in cycle 0, when an evaluation would store its kickback on X and Z.
 
 rst_n must be asserted once after power-up. While it is low, the logic holds cycle 0 with sample asserted, drive and compen low, the DAC at its start vector, code at 0 and valid low, and the comparator's output latch is cleared. The first conversion starts on the first rising edge after a falling edge with rst_n high. If rst_n is released while clk is low, sampling therefore lasts one period longer.
@@ -180,7 +182,7 @@ rst_n must be asserted once after power-up. While it is low, the logic holds cyc
 Ranges and offset trim
 ----------------------
 
-sar_logic registers fsr[1:0] and trim[3:0] on the rising edge that starts a sample, which is the cycle 0 edge that also registers the previous code, or the first rising edge after rst_n is released while clk is low. cdc_core is driven only from those registers, so a write takes effect from the next sample and never moves a plate while X holds its charge. The registers reset to fsr = 00 and trim = 1000. Each code leaves with range[1:0], the range it was converted in. A pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
+sar_logic registers fsr[1:0], trim[3:0] and cds on the rising edge that starts a sample, which is the cycle 0 edge that also registers the previous code and asserts valid, or the first rising edge after rst_n is released while clk is low. cdc_core and the logic's own sequence are driven only from those registers, so a write never moves a plate while X holds its charge. A write made after valid of conversion k first applies to conversion k+2, because conversion k+1 was set up on the edge that asserted valid. Code k+1 therefore still comes in the old mode, tagged with it. The registers reset to fsr = 00, trim = 1000 and cds = 0. Each code leaves with range[1:0] and pol, the range and the polarity it was converted in. A pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
 
 The range sets the high level of the DAC plates (vdac) and of the drive (vdrv). VCM is half of VREF, so each range scales the code by exactly 2 against the base range, and the code stays ratiometric to VREF.
 
@@ -253,6 +255,35 @@ The offset trim moves charge in steps of one unit C0 times the drive's high leve
 A group that is on neither drive sits on ground. The shift is exactly trim - 8 units, from -8 to +7, and at trim = 1000 every unit sits on ground, which gives the base mode's window. The units load X alike at every code, so C_X does not change with the trim.
 
 The host calibrates each part once per range at zeroing, where the pressure is known to be 0 mmHg. It converts at 0 mmHg, picks the trim whose code lies nearest the range's target, and then takes the codes at two known pressures for the two-point fit of that range. The range testbenches do the same: a trim search at 0 mmHg, which follows the step that each code suggests over at most four conversions, then five conversions over the range's pressure window, fitted through the end points. In the coarse range the trim can raise the code by at most 112 codes, so the target of 350 is out of reach at every corner and the search ends at trim = 1111.
+
+Correlated double sampling
+--------------------------
+
+With cds = 1 the polarity alternates from one conversion to the next, starting with pol = 0. A pol = 0 conversion runs as in the base mode. A pol = 1 conversion samples with drive high and dac[9:0] at the mirrored start vector 1111101111, so DRVS sits at the drive's high level, DRVR at ground, the plate of bit 4 high and every other plate low. On the cycle 1 rising edge drive falls and dac[9:0] becomes 0111111111, the mirrored trial of bit 9, so the signal's charge on X changes sign and the DAC adds charge instead of removing it. sar_logic inverts dac[9:0] and the sense of comp through the whole conversion, so code[9:0] counts the charge that cancelled the signal exactly as a pol = 0 code does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 26 20
+
+   * - pol
+     - drive and dac[9:0] in cycle 0
+     - Cycle 1 rising edge
+     - Cycles 2 to 10
+     - Cycle 0 that follows
+   * - 0
+     - low, 0000010000
+     - drive rises, dac[9:0] = 1000000000
+     - comp = 1 keeps the bit under trial
+     - drive stays high and dac[9:0] goes to 1111101111 for the pol = 1 sample
+   * - 1
+     - high, 1111101111
+     - drive falls, dac[9:0] = 0111111111
+     - comp = 0 keeps the bit under trial, which is held low in dac[9:0]
+     - drive stays low and dac[9:0] goes to 0000010000 for the pol = 0 sample
+
+The drive therefore swaps once a conversion and never back, where the base mode swaps it twice. When cds is cleared, the next sample starts with drive low and dac[9:0] = 0000010000 after either polarity. The trim units follow DRVS and DRVR or sit on ground, so the trim mirrors with the drive, and CDS runs in every range.
+
+The host pairs each pol = 0 code with the pol = 1 code that follows it, by their pol tags, and takes their mean. A comparator that trips at X - Z = Vos gives the pol = 0 code (Q - Vos C_X)/q and the pol = 1 code (Q + Vos C_X)/q, where Q is the signal's charge and q one LSB of charge, so the mean carries no offset. The step that the sampling switches leave on X - Z and the leakage that both polarities share cancel in the same way, and the comparator's noise below the frame rate is suppressed. Leakage that depends on which side of VCM a node sits does not cancel. The sensor's base capacitance against Cr and Coff stays in the mean, so the host's two-point fit runs on the means as in the base mode. The output rate stays at 100 S/s as a running mean of two frames, whose first null lies at 50 Hz.
 
 Operating conditions
 --------------------

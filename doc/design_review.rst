@@ -156,8 +156,8 @@ The plan for a programmable full-scale range with an offset trim and for correla
    * - MR1
      - Code n is registered on the rising edge that also sets up sample n+1, so a mode pin written near that edge has no safe time. Clearing cds after a pol = 0 conversion leaves the drive high and the mirrored start vector, and the next base conversion reads 1007 at every pressure. A range written after the cycle 0 falling edge drops 1007 LSB of plates from VREF to VCM while X floats, and every code clips at 0.
      - blocks a mode
-     - sar_logic takes fsr and trim on the rising edge that starts a sample and drives cdc_core only from those registers. Each code leaves tagged with the range it was converted in (range[1:0]).
-     - logic bench changing fsr and trim on every cycle, on the RTL, the synthesised and the routed netlists; the planted fault mode_pins_to_core drives cdc_core from the pins and must fail it; the range benches check the tag of every code
+     - sar_logic takes fsr, trim and cds on the rising edge that starts a sample and drives cdc_core and its own sequence only from those registers. Each code leaves tagged with the range and the polarity it was converted in (range[1:0], pol). When cds falls, the next sample starts from the base drive level and start vector, whichever polarity came last.
+     - logic bench changing fsr, trim and cds on every cycle of both polarities, on the RTL, the synthesised and the routed netlists; the planted fault mode_pins_to_core drives cdc_core from the pins and must fail it; every conversion bench checks the range, trim and polarity that the core registered and the tags of every code
    * - MR2
      - Droop in LSB doubles in the fine range: Z would droop 0.51 LSB at ff_hot and 0.63 LSB at ff, 70 C and 1.62 V, and X alone 0.41 and 0.52 LSB.
      - degrades margin
@@ -177,7 +177,7 @@ The plan for a programmable full-scale range with an offset trim and for correla
      - The plan said that the pair of CDS conversions removes the sensor's base capacitance. The mean of a pair still holds VREF (Cs0 + Coff - Cr), 108 codes at 0 mmHg at tt.
      - minor
      - The pair removes the comparator offset, and the host's two-point fit still removes the base capacitance in every mode.
-     - CDS conversion bench fitting the pair means; not built yet, and its rows codes_cds_typical and codes_cds_corners stand in signoff/pending
+     - conversion_cds bench: a pol = 0 and pol = 1 pair at each of the five pressures, the host's two-point fit through the pair means (rows codes_cds_typical and codes_cds_corners, extracted array)
 
 Review of the landed converter
 ------------------------------
@@ -228,3 +228,38 @@ The converter with its array drawn, its model, its flow and its datasheet was re
      - minor
      - README and CR5 corrected.
      - ``make offset-100``, a 100-sample offset run outside CI: 2.08 mV at tt at commit 33d4cd1 (95 % interval 1.83 to 2.42 mV, extracted array), recorded in the README
+
+Review of the ranges
+--------------------
+
+The converter with its full-scale ranges and offset trim was read as netlists and waveforms, with a fresh-clone CI run and three runs of its own on the extracted array: eight conversions back to back through every range at three corners, the trim's whole transfer, and codes at pressures that no bench uses. The first conversion after every range change gave the steady code of its range, a write in mid-conversion moved no code, the trim stepped by exactly 32 base codes and every code lay within quantization of the host's line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR1
+     - The mode registers take the pins on the edge that raises valid and starts the next sample, so a write made just after valid of conversion k first applies to conversion k+2. With fsr written 20 us after valid of conversions 1, 3 and 5 at 130 mmHg, the tags ran 00 00 01 01 10 10 00 00. The documents said that a write takes effect from the next sample.
+     - minor
+     - The README and the datasheet give the latency: one code still comes in the old mode, tagged with it.
+     - logic bench: writes of fsr, trim and cds just after valid of conversion k, each checked to apply from conversion k+2, on the RTL, the synthesised and the routed netlists
+   * - RR2
+     - DRVS rose above VREF, the n-well of the pfets that pass it, by 0.18 V for 3 to 5 ns at a fine-to-coarse change (tt), by 0.12 V in steady fine conversions and by 0.14 V at ff_hot when the drive swapped back with trim = 1111. vdac rose 55 mV above VREF at ss_cold at a coarse-to-base change. The README said that no range can forward bias those junctions.
+     - minor
+     - The documents give the measured excursions.
+     - every conversion bench prints the largest rise of DRVS and of vdac above VREF (drvs_above_vref_v, vdac_above_vref_v)
+   * - RR3
+     - The conversion bench's runner checked the valid flag and the range tag but not the trim that the core registered. With the base mode's reset released in the clock's high phase, a conversion at any trim returned the trim-1000 code without an error.
+     - minor
+     - The runner reads the range and trim pins of cdc_core in mid-conversion and the range and polarity tags of every code, and fails on any mismatch with the request.
+     - jackdaw/conversion.py, with pytest cases on recorded logs whose trim or polarity differs from the request
+   * - RR4
+     - A fresh-clone CI run took 2077 s, over the 30-minute aim before CDS adds its bench. The power bench kept every node of a 30 ms transient, and the Cye fault reran the model at three corners over 10 samples (1014 s).
+     - degrades CI
+     - The power decks save only the vectors that they read, and the Cye fault is aimed at the DNL of the nominal array at tt, which is the split array's own parasitic nonlinearity and needs no mismatch sample. No locked row, corner, sample count or fault was dropped.
+     - CI wall time and each bench's time before and after, in the README

@@ -89,6 +89,8 @@ MODES = {
     "coarse": Mode("coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD),
     "spread": Mode("spread", 0, (0, 520), target=200, release=500e-6, lead=PERIOD),
     "cds": Mode("cds", 0, codes.PRESSURES_MMHG, release=500e-6, lead=PERIOD, cds=1),
+    "cds_fine": Mode("cds_fine", 1, (0, 65, 130, 195, 260), target=220, trim_step_codes=64.0, release=500e-6, lead=PERIOD, cds=1),
+    "cds_coarse": Mode("cds_coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD, cds=1),
 }
 SPREAD_FF = (-60, 60)
 TRIM_MIDDLE = 8

@@ -48,16 +48,18 @@ Every pfet that passes VREF, VCM or a level taken from them (DRVS, DRVR, vdac, v
 
 ## Modes
 
-sar_logic takes the mode pins on the rising edge that starts a sample and drives cdc_core only from those registers, so a write takes effect from the next sample and never moves a plate while X holds its charge. Every code leaves tagged with the range it was converted in. A conversion runs back to back with the next, and a pin that changes within about 1 us of that edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next sample starts.
+sar_logic takes the mode pins on the rising edge that starts a sample and drives cdc_core and its own sequence only from those registers, so a write never moves a plate while X holds its charge. That edge also registers the finished code and raises valid, so a write made after valid of conversion k first applies to conversion k+2: the conversion already started at that edge still runs in the old mode, and its code is tagged with it. Every code leaves tagged with the range and the polarity it was converted in. A conversion runs back to back with the next, and a pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
 
 | Port of sar_logic | Direction | Function |
 |---|---|---|
 | fsr[1:0] | input | range: 00 base, 01 fine, 10 coarse; 11 behaves as 00 |
 | trim[3:0] | input | offset trim, offset binary: the window moves by trim - 8 steps, and 1000 is no shift |
+| cds | input | correlated double sampling: 1 alternates the polarity from one conversion to the next |
 | range[1:0] | output | range of the code that valid marks |
+| pol | output | polarity of the code that valid marks |
 | core_fsr[1:0], core_trim[3:0] | output | the registered mode, to the pins fsr1, fsr0 and trim3 to trim0 of cdc_core |
 
-After reset the registers hold fsr = 00 and trim = 1000, and the first conversion after a reset released while the clock is high runs in that mode. A reset released while the clock is low lets the first conversion take the pins.
+After reset the registers hold fsr = 00, trim = 1000 and cds = 0, and the first conversion after a reset released while the clock is high runs in that mode. A reset released while the clock is low lets the first conversion take the pins.
 
 The range scales the charge that the DAC and the drive put on X against each other, with no new unit. range_switch makes two rails. vdac is the DAC plates' high level and vdrv the high level of the drive (DRVS and DRVR, and so of the sensor, Cr, Coff and the trim units). VCM is half of VREF, so each range scales the code by exactly 2 and the code stays ratiometric.
 
@@ -72,6 +74,19 @@ The fine range halves one LSB of charge at X, so the comparator noise and the dr
 The offset trim moves the window in steps of one unit C0 times the drive's high level, which is 32 base codes. Eight units on X are switched by trim_driver in groups of four (t2), two (t1), one (t0) and one (tn). Group tk sits on DRVS when trim[3] and trim[k] are both set, on DRVR when both are clear, and on ground otherwise, and tn sits on DRVR when trim[3] is clear. A unit on DRVS adds charge as the sensor does and one on DRVR takes it away as Cr does, so the step is exactly trim - 8 units. At trim = 1000 every unit sits on ground, which gives the window of the base mode, and the units add the same capacitance to X at every code.
 
 The host knows one pressure well, 0 mmHg at zeroing. It picks the trim there once per part and range, as the code nearest the range's target, and then fits a straight line through the codes at two known pressures as in the base mode. The range benches do the same: a trim search at 0 mmHg at each corner, then five conversions over the range's pressure window, fitted through the end points. In the coarse range the trim moves the code by at most 112 codes upward, so the target of 350 is out of reach and the search ends at trim = 1111.
+
+### Correlated double sampling
+
+With cds = 1 the polarity alternates. The first conversion after cds is taken has pol = 0 and runs exactly as in the base mode. A pol = 1 conversion samples with the drive high (DRVS at the drive's high level, DRVR at ground) and the DAC at the mirrored start vector, and swaps the drive low on the cycle 1 rising edge, so the signal's charge on X changes sign. The logic inverts dac and the sense of comp, so the DAC adds charge where a pol = 0 conversion removes it, and the code counts the charge that cancelled the signal in the same way. An ideal converter therefore gives the same code in both polarities. At the end of each conversion the drive and the plates go straight to the levels that the next polarity samples with, so the drive swaps once a conversion and never back.
+
+| Polarity | Drive while sampling | dac while sampling | Cycle 1 rising edge | comp = 1 |
+|---|---|---|---|---|
+| 0 | low (DRVS at ground) | 0000010000 | DRVS to the drive's high level, MSB trial | keeps the bit |
+| 1 | high (DRVS at the drive's high level) | 1111101111 | DRVS to ground, MSB trial | drops the bit |
+
+The host pairs each pol = 0 code with the pol = 1 code that follows it, by their pol tags, and takes the mean of the two. If the comparator trips at X - Z = Vos, the pol = 0 code is (Q - Vos C_X)/q and the pol = 1 code (Q + Vos C_X)/q, where Q is the signal's charge and q one LSB of charge, so the offset cancels in the mean. The step that the sampling switches leave on X - Z when sample falls and the part of the leakage that both polarities share cancel in the same way, and the comparator's low-frequency noise is suppressed. Leakage that depends on which side of VCM a node sits does not cancel. The mean still holds the sensor's base capacitance against Cr and Coff, so the host fits its straight line through the means as in the base mode. The output rate stays at 100 S/s as a running mean of two frames, whose first null lies at 50 Hz.
+
+When cds is cleared, the next sample starts from the base drive level and start vector, whichever polarity came last. CDS runs in every range, and the trim mirrors with the drive, because its units follow DRVS and DRVR or sit on ground. Its rows are judged in the base range at trim = 1000.
 
 ## Layout
 
