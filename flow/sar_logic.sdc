@@ -18,10 +18,10 @@ set_input_delay [expr {$period / 2}] -clock clk [get_ports comp]
 # dac, drive and compen must reach the array by the falling edge, where the comparator
 # evaluates, and code and valid get the same budget. core_fsr and core_trim set the
 # sample's levels, so they too must settle before the falling edge that ends it, and range
-# is read with code. sample falls on the falling edge and must settle a quarter period
-# ahead of the drive swap at the next rising edge.
+# and pol are read with code. sample falls on the falling edge and must settle a quarter
+# period ahead of the drive swap at the next rising edge.
 set_output_delay -max [expr {$period / 2}] -clock clk \
-    [get_ports {dac[*] code[*] range[*] valid drive compen core_fsr[*] core_trim[*]}]
+    [get_ports {dac[*] code[*] range[*] pol valid drive compen core_fsr[*] core_trim[*]}]
 set_output_delay -max [expr {$period / 4}] -clock clk [get_ports sample]
 set_output_delay -min 0 -clock clk [all_outputs]
 
@@ -32,12 +32,13 @@ set_output_delay -min 0 -clock clk [all_outputs]
 set_max_delay 1000 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The host writes fsr and trim at any phase, and only the mode registers read them, at the
-# rising edge that starts a sample. They get the same 1 us bound as rst_n, so a write made
-# 1 us ahead of that edge is taken there. A write inside that window or on the edge itself
-# may be taken bit by bit at this sample or the next, which no constraint can rule out.
-set_max_delay 1000 -ignore_clock_latency -from [get_ports {fsr[*] trim[*]}]
-set_false_path -hold -from [get_ports {fsr[*] trim[*]}]
+# The host writes fsr, trim and cds at any phase, and they are read only at the rising edge
+# that starts a sample, cds by the drive and plate registers as well as the mode registers.
+# They get the same 1 us bound as rst_n, so a write made 1 us ahead of that edge is taken
+# there. A write inside that window or on the edge itself may be taken bit by bit at this
+# sample or the next, which no constraint can rule out.
+set_max_delay 1000 -ignore_clock_latency -from [get_ports {fsr[*] trim[*] cds}]
+set_false_path -hold -from [get_ports {fsr[*] trim[*] cds}]
 
 # 5 % derate on cells and nets
 set_timing_derate -early 0.95

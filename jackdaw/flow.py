@@ -18,7 +18,12 @@ CORNERS = {
 }
 TYPICAL = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 DERATE = 0.05
-BASE_MODE = "mode pins held at fsr = 00 and trim = 1000"
+# power runs: the plusarg that holds the mode pins, what the testbench prints for it, and
+# whether pol = 1 codes must come
+MODES = {
+    "base": ("+base_mode", "mode pins held at fsr = 00, trim = 1000 and cds = 0", False),
+    "cds": ("+cds_mode", "mode pins held at fsr = 00, trim = 1000 and cds = 1", True),
+}
 
 # sta takes activity from cell pins, so the dump reaches one level into the cells
 DUMP = """module activity_dump;
@@ -109,6 +114,14 @@ def power_nw(output):
     return total * 1e9
 
 
+def polarities(output):
+    """Counts of the codes of pol = 0 and pol = 1 that the testbench converted."""
+    found = re.findall(r"^polarity of the codes: 0 (\d+) times, 1 (\d+) times;", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the testbench printed its polarity counts {len(found)} times")
+    return tuple(map(int, found[0]))
+
+
 def unannotated_activity(output):
     found = re.findall(r"^unannotated\s+(\d+)$", output, re.MULTILINE)
     annotated = re.findall(r"^vcd\s+(\d+)$", output, re.MULTILINE)
@@ -166,16 +179,22 @@ report_worst_slack -min -digits 3
     return worst_slack(output, "max"), worst_slack(output, "min")
 
 
-def logic_power(folder):
-    """Power at the typical corner, with the activity of the testbench's conversions in the base mode."""
-    dump = Path(folder) / "activity_dump.v"
+def logic_power(folder, mode):
+    """Power at the typical corner, with the activity of the testbench's conversions in a held mode."""
+    plusarg, held, alternating = MODES[mode]
+    folder = Path(folder) / mode
+    folder.mkdir(exist_ok=True)
+    dump = folder / "activity_dump.v"
     dump.write_text(DUMP)
-    passed, failed, unknowns, output = routed_gate_level(folder, [dump], ["+base_mode"])
+    passed, failed, unknowns, output = routed_gate_level(folder, [dump], [plusarg])
     if failed or unknowns:
         raise BenchError("the routed netlist failed its testbench:\n" + output[-2000:])
-    if BASE_MODE not in output:
-        raise BenchError("the activity run did not hold the mode pins at the base mode")
-    vcd = Path(folder) / "activity.vcd"
+    if held not in output:
+        raise BenchError(f"the activity run did not hold the mode pins in the {mode} mode")
+    zero, one = polarities(output)
+    if zero == 0 or (one > 0) != alternating:
+        raise BenchError(f"the activity run in the {mode} mode converted {zero} codes of pol = 0 and {one} of pol = 1")
+    vcd = folder / "activity.vcd"
     if not vcd.is_file():
         raise BenchError("the activity run wrote no VCD")
     script = design(TYPICAL) + f"""read_vcd -scope sar_logic_tb/dut {{{vcd}}}
@@ -196,7 +215,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = os.environ.get("SIGNOFF_DIR") or scratch
         slacks = {corner: time_corner(folder, corner) for corner in CORNERS}
-        power = logic_power(folder)
+        power = {mode: logic_power(folder, mode) for mode in MODES}
 
     for corner, (setup, hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {setup:.3f}")
@@ -204,7 +223,8 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst_over_corners({corner: pair[0] for corner, pair in slacks.items()}):.3f}")
     print(f"hold_slack_ns = {worst_over_corners({corner: pair[1] for corner, pair in slacks.items()}):.3f}")
-    print(f"logic_power_nw = {power:.3f}")
+    print(f"logic_power_nw = {power['base']:.3f}")
+    print(f"logic_power_cds_nw = {power['cds']:.3f}")
 
 
 if __name__ == "__main__":

@@ -134,7 +134,56 @@ def test_power_total_must_add_up():
 def test_power_run_must_hold_the_base_mode(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "routed_gate_level", lambda *args: (1200, 0, 0, "1200 passed, 0 failed\n"))
     with pytest.raises(BenchError, match="base mode"):
-        flow.logic_power(tmp_path)
+        flow.logic_power(tmp_path, "base")
+
+
+@pytest.mark.parametrize("mode, other", [("base", "cds"), ("cds", "base")])
+def test_power_run_must_hold_its_own_mode(tmp_path, monkeypatch, mode, other):
+    monkeypatch.setattr(flow, "routed_gate_level", lambda *args: (1200, 0, 0, case(f"logic_{other}_mode.log")))
+    with pytest.raises(BenchError, match=f"{mode} mode"):
+        flow.logic_power(tmp_path, mode)
+
+
+@pytest.mark.parametrize("mode, plusarg", [("base", "+base_mode"), ("cds", "+cds_mode")])
+def test_power_run_is_read_after_its_own_mode(tmp_path, monkeypatch, mode, plusarg):
+    runs = []
+
+    def run(folder, extra, plusargs):
+        runs.append(plusargs)
+        return 1200, 0, 0, case(f"logic_{mode}_mode.log")
+
+    monkeypatch.setattr(flow, "routed_gate_level", run)
+    with pytest.raises(BenchError, match="no VCD"):
+        flow.logic_power(tmp_path, mode)
+    assert runs == [[plusarg]]
+
+
+def test_polarity_counts():
+    assert flow.polarities(case("logic_base_mode.log")) == (10, 0)
+    assert flow.polarities(case("logic_cds_mode.log")) == (7, 3)
+
+
+def test_missing_or_garbled_polarity_counts_fail():
+    with pytest.raises(BenchError):
+        flow.polarities("failures = 0\n")
+    with pytest.raises(BenchError):
+        flow.polarities(case("logic_cds_mode.log").replace("1 3 times", "1 three times"))
+    with pytest.raises(BenchError):
+        flow.polarities(case("logic_cds_mode.log") * 2)
+
+
+def test_power_runs_must_convert_their_polarities(tmp_path, monkeypatch):
+    cds_without_pol_1 = case("logic_cds_mode.log").replace("0 7 times, 1 3 times", "0 10 times, 1 0 times")
+    base_with_pol_1 = case("logic_base_mode.log").replace("0 10 times, 1 0 times", "0 7 times, 1 3 times")
+    for mode, output in [("cds", cds_without_pol_1), ("base", base_with_pol_1)]:
+        monkeypatch.setattr(flow, "routed_gate_level", lambda *args, output=output: (1200, 0, 0, output))
+        with pytest.raises(BenchError, match="pol = 1"):
+            flow.logic_power(tmp_path, mode)
+
+
+def test_power_of_the_routed_logic_in_both_modes(tmp_path):
+    power = {mode: flow.logic_power(tmp_path, mode) for mode in flow.MODES}
+    assert all(1.0 < value < 20.0 for value in power.values()), power
 
 
 def test_missing_activity_report_fails():
