@@ -10,11 +10,17 @@ bridge for the plates on Y, and C_X is all the capacitance of X with Y free. The
 bit when X - Z, less the comparator's offset, is positive. Leakage adds charge to X, Y and Z along
 the conversion, and sampled kT/C noise and the comparator's own noise are drawn as Gaussians.
 
+A pol = 1 conversion samples with the drive high and the mirrored start vector, swaps the drive low
+and drives the DAC with the inverted trial, so X and Y swing to the other side of VCM. It keeps a bit
+when X - Z, less the offset, is negative, and its code counts the charge that cancelled the signal as
+a pol = 0 code does. The offset and the pedestal therefore move the two codes in opposite directions.
+
 The range sets the plates' high levels: the fine range takes the DAC plates to VCM and the coarse
 range the drive, so one LSB of charge is a unit over 32 times the DAC's high level. Each trim plate
 follows DRVS, follows DRVR or stays at ground, as the trim code selects.
 """
 
+import bisect
 import math
 import os
 import random
@@ -35,6 +41,7 @@ TRIM_MIDDLE = 8
 FINE_TARGET = 220
 BITS = 10
 START = 0b00000_10000
+ALL = (1 << BITS) - 1
 DAC_PLATES = tuple(f"b{bit}" for bit in range(9, -1, -1))
 TRIM_PLATES = ("t2", "t1", "t0", "tn")
 PLATES = DAC_PLATES + ("drvs", "drvr") + TRIM_PLATES
@@ -73,10 +80,11 @@ class Leakage:
         levels, currents = self.levels, self.into_x
         if level <= levels[0]:
             return currents[0]
-        for low, high, current_low, current_high in zip(levels, levels[1:], currents, currents[1:]):
-            if level <= high:
-                return current_low + (current_high - current_low) * (level - low) / (high - low)
-        return currents[-1]
+        above = bisect.bisect_left(levels, level)
+        if above == len(levels):
+            return currents[-1]
+        low, high, current_low, current_high = levels[above - 1], levels[above], currents[above - 1], currents[above]
+        return current_low + (current_high - current_low) * (level - low) / (high - low)
 
 
 @dataclass
@@ -121,15 +129,23 @@ class Converter:
     def levels(self, dac, drive):
         """Plate voltages: a DAC bit of 1 pulls its plate low, the drive swaps DRVS and DRVR, and
         each trim plate follows the drive that the trim code gives it."""
-        found = {plate: self.dac_high * (1 - (dac >> (9 - index) & 1)) for index, plate in enumerate(DAC_PLATES)}
+        high = self.dac_high
+        found = {plate: high * (1 - (dac >> (9 - index) & 1)) for index, plate in enumerate(DAC_PLATES)}
         found["drvs"], found["drvr"] = (self.drive_high, 0.0) if drive else (0.0, self.drive_high)
         for plate, follows in trim_plates(self.trim).items():
             found[plate] = found[follows] if follows else 0.0
         return found
 
-    def steps(self, pressure, dac):
-        """Movement of X and Y from the sample to a trial, without leakage."""
-        before, after = self.levels(START, False), self.levels(dac, True)
+    def sampling_levels(self, polarity=0):
+        """Plate voltages while sampling: drive low and the start vector, or both mirrored for pol = 1."""
+        return self.levels(START ^ ALL, True) if polarity else self.levels(START, False)
+
+    def steps(self, pressure, dac, polarity=0, before=None):
+        """Movement of X and Y from the sample to a trial, without leakage. dac is the trial as the
+        code counts it, which a pol = 1 conversion drives inverted; before can hold the sampling levels."""
+        if before is None:
+            before = self.sampling_levels(polarity)
+        after = self.levels(dac ^ ALL, False) if polarity else self.levels(dac, True)
         moved = {plate: after[plate] - before[plate] for plate in PLATES}
         weight = dict(self.array.weight, drvs=self.array.weight["drvs"] + SENSOR_SLOPE * pressure)
         step_x = sum(weight[plate] * moved[plate] for plate in PLATES) / self.capacitance_x(pressure)
@@ -140,8 +156,10 @@ class Converter:
         """X - Z from a step of X, before leakage and noise: Z follows X through their coupling."""
         return self.comparator.pedestal + step_x * (1 - self.array.c_xz / self.array.c_z)
 
-    def convert(self, pressure, noise=None):
-        """One conversion; noise is a random.Random for the noisy model, or None."""
+    def convert(self, pressure, noise=None, polarity=0):
+        """One conversion in the polarity given; noise is a random.Random for the noisy model, or None."""
+        if polarity not in (0, 1):
+            raise ValueError(f"polarity {polarity} is neither 0 nor 1")
         array, leakage, comparator = self.array, self.leakage, self.comparator
         c_x = self.capacitance_x(pressure)
         sampled = 0.0
@@ -153,10 +171,11 @@ class Converter:
         held_x = held_y = held_z = 0.0
         level_x = level_y = self.vcm
         half = 0.5 * self.period
+        before = self.sampling_levels(polarity)
         code = 0
         for bit in range(BITS - 1, -1, -1):
             trial = code | 1 << bit
-            step_x, step_y = self.steps(pressure, trial)
+            step_x, step_y = self.steps(pressure, trial, polarity, before)
             held_x += leakage.at(level_x) * half
             held_y += leakage.at(level_y) * half
             level_x, level_y = self.vcm + step_x, self.vcm + step_y
@@ -169,16 +188,24 @@ class Converter:
             difference = self.balance(step_x) + drift_x - drift_z + sampled
             if noise is not None:
                 difference += noise.gauss(0.0, comparator.noise)
-            if difference > comparator.offset:
+            if (difference < comparator.offset) if polarity else (difference > comparator.offset):
                 code = trial
         return code
 
-    def residue_lsb(self, pressure):
+    def pair_mean(self, pressure, noises=(None, None)):
+        """Mean of a pol = 0 and a pol = 1 code, as the host takes it in CDS; noises holds a
+        random.Random or None for each conversion."""
+        first, second = noises
+        return (self.convert(pressure, first, 0) + self.convert(pressure, second, 1)) / 2
+
+    def residue_lsb(self, pressure, polarity=0):
         """Where the input lies within its code, 0 to 1 LSB for an exact array: X - Z less the offset at
-        the final code's plates, leakage left out."""
-        code = self.convert(pressure)
-        step_x, _ = self.steps(pressure, code)
+        the final code's plates, leakage left out, with its sign turned for pol = 1."""
+        code = self.convert(pressure, polarity=polarity)
+        step_x, _ = self.steps(pressure, code, polarity)
         difference = self.balance(step_x) - self.comparator.offset
+        if polarity:
+            difference = -difference
         return difference / (self.lsb_charge() / self.capacitance_x(pressure))
 
     def droop_lsb(self, pressure, periods=BITS):
@@ -247,11 +274,11 @@ def linearity(record):
     return inl, dnl
 
 
-def code_noise(clean, noisy):
-    """Code noise with quantization, in LSB rms, from a noiseless and a noisy record of one ramp.
+def code_errors(clean, noisy):
+    """Error of each noisy code against its input, in LSB, from a noiseless and a noisy record of one ramp.
 
     Each point's input is placed within its noiseless code by its position in the run of points
-    that give that code, so a noiseless converter shows the quantization alone, 1/sqrt(12) LSB.
+    that give that code, so a noiseless converter shows the quantization alone.
     """
     if len(clean) != len(noisy) or not clean:
         raise ValueError("the two records must cover the same ramp")
@@ -263,7 +290,27 @@ def code_noise(clean, noisy):
         length = end - start
         inputs += [clean[start] + (index + 0.5) / length for index in range(length)]
         start = end
-    return math.sqrt(sum((code - value + 0.5) ** 2 for code, value in zip(noisy, inputs)) / len(clean))
+    return [code - value + 0.5 for code, value in zip(noisy, inputs)]
+
+
+def code_noise(clean, noisy):
+    """Code noise with quantization, in LSB rms; a noiseless converter shows 1/sqrt(12) LSB."""
+    return math.sqrt(sum(error ** 2 for error in code_errors(clean, noisy)) / len(clean))
+
+
+def pair_code_noise(first, second):
+    """Code noise with quantization, in LSB rms, of the mean of a pol = 0 and a pol = 1 conversion at
+    each point of one ramp. first and second are the (noiseless, noisy) records of the two polarities.
+
+    Each polarity's input is placed within its own noiseless codes, so the offset that parts the two
+    codes cancels as it does in the pair. The mean lies on a half-LSB grid. A noiseless converter
+    whose two codes agree shows 1/sqrt(12) LSB, as one conversion does, and one whose codes lie half
+    an LSB apart (an offset of a quarter LSB) shows 1/sqrt(48) LSB.
+    """
+    if len(first[0]) != len(second[0]):
+        raise ValueError("the two polarities must cover the same ramp")
+    pairs = zip(code_errors(*first), code_errors(*second))
+    return math.sqrt(sum(((error_first + error_second) / 2) ** 2 for error_first, error_second in pairs) / len(first[0]))
 
 
 def integrated_noise(frequencies, densities, window):
@@ -350,28 +397,34 @@ let c_z = -imag(vz#branch) / omega
 print c_z
 alter @vz[acmag] = 0
 
-* leakage with x swept over the supply, z at vcm, at the corner and over the temperature range
+* leakage with x swept over the supply, z at vcm, at the corner{over_temperature}
 dc vx 0 {vdd} {sweep_step}
 wrdata leakage.txt i(vx) i(vz)
-foreach temperature {temperatures}
-  option temp=$temperature
-  dc vx 0 {vdd} {sweep_step}
-  wrdata leakage_{{$temperature}}.txt i(vx) i(vz)
-end
-.endc
+{temperature_sweep}.endc
 .end
 """
 
 PLATE_SOURCE = "v{plate} {plate} 0 dc {level} ac 0"
 
+TEMPERATURE_SWEEP = """foreach temperature {temperatures}
+  option temp=$temperature
+  dc vx 0 {vdd} {sweep_step}
+  wrdata leakage_{{$temperature}}.txt i(vx) i(vz)
+end
+"""
 
-def blocks_deck(header, netlist, vdd):
+
+def blocks_deck(header, netlist, vdd, temperatures=TEMPERATURES):
     # the plates of a trial after the swap: they are linear, so any level serves
     # the trim plates sit on ground, as at trim = 1000
     plates = "\n".join(PLATE_SOURCE.format(plate=plate, level="0" if plate == "drvr" or plate in TRIM_PLATES else "{vref}")
                         for plate in PLATES)
+    sweep = ""
+    if temperatures:
+        sweep = TEMPERATURE_SWEEP.format(temperatures=" ".join(map(str, temperatures)), vdd=vdd, sweep_step=vdd / 18)
     return BLOCKS.format(header=header, netlist=netlist, root=ROOT, plates=plates, plate_names=" ".join(PLATES),
-                         vdd=vdd, sweep_step=vdd / 18, temperatures=" ".join(map(str, TEMPERATURES)))
+                         vdd=vdd, sweep_step=vdd / 18, temperature_sweep=sweep,
+                         over_temperature=" and over the temperature range" if temperatures else "")
 
 
 TRIP = """* model parameters: the comparator's trip point on the converter's loads
@@ -438,15 +491,16 @@ def comparator_from(trip, noise_path):
     return Comparator(trip["offset_mv"] * 1e-3, trip["pedestal_uv"] * 1e-6, noise), log
 
 
-def measure(folder, header, netlist, vdd, vref, vcm, temperature, fsr=0):
-    """Run the block decks in folder and build the converter that they describe, in the range fsr.
+def measure(folder, header, netlist, vdd, vref, vcm, temperature, fsr=0, temperatures=TEMPERATURES):
+    """Run the block decks in folder and build the converter that they describe, in the range fsr,
+    with its leakage at each of the temperatures besides the corner's.
 
     The trip search runs beside the block deck, in its own folder, with the comparator set for the range.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "blocks.sp"
-    deck.write_text(blocks_deck(header, netlist, vdd))
+    deck.write_text(blocks_deck(header, netlist, vdd, temperatures))
     with ThreadPoolExecutor(max_workers=2) as pool:
         tripped = pool.submit(run_trip, folder / "trip", header, netlist, fsr == FINE)
         array = read_blocks(ngspice.run(deck, folder / "blocks.log"))
@@ -456,7 +510,7 @@ def measure(folder, header, netlist, vdd, vref, vcm, temperature, fsr=0):
 
     converter = Converter(array, leakage, comparator, vref, vcm, temperature, fsr=fsr)
     converter.log += log
-    converter.leakage_by_temperature = {t: leakage_from(folder / f"leakage_{t}.txt", vcm) for t in TEMPERATURES}
+    converter.leakage_by_temperature = {t: leakage_from(folder / f"leakage_{t}.txt", vcm) for t in temperatures}
     return converter
 
 
@@ -467,11 +521,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def from_environment(folder=None, fsr=0):
+def from_environment(folder=None, fsr=0, temperatures=TEMPERATURES):
     given = environment()
     return measure(folder or Path(given["SIGNOFF_DIR"]) / "model", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"],
                    float(given["SIGNOFF_VDD"]), float(given["SIGNOFF_VREF"]), float(given["SIGNOFF_VCM"]),
-                   float(given["SIGNOFF_TEMP"]), fsr)
+                   float(given["SIGNOFF_TEMP"]), fsr, temperatures)
 
 
 def describe(converter):
@@ -491,17 +545,32 @@ def describe(converter):
     return lines + [f"# {line}" for line in converter.log]
 
 
-def characterise(converter, seed, record):
-    """INL, DNL and code noise over a slow ramp of the converter's window; the ramp is written to record."""
+def write_ramp(path, pressures, clean, noisy):
+    with open(path, "w") as out:
+        out.write("pressure_mmhg,code,noisy_code\n")
+        out.writelines(f"{pressure:.5f},{code},{noisy_code}\n" for pressure, code, noisy_code in zip(pressures, clean, noisy))
+
+
+def characterise(converter, seed, record, mirrored_record=None):
+    """INL, DNL and code noise over a slow ramp of the converter's window; the ramp is written to record.
+
+    With mirrored_record, the same ramp is converted in pol = 1 too, with noise draws of its own, and
+    the code noise of the pair means is added.
+    """
     pressures, clean = ramp(converter)
     inl, dnl = linearity(clean)
     noisy = [converter.convert(pressure, random.Random(f"{seed}:{index}")) for index, pressure in enumerate(pressures)]
-    with open(record, "w") as out:
-        out.write("pressure_mmhg,code,noisy_code\n")
-        out.writelines(f"{pressure:.5f},{code},{noisy_code}\n" for pressure, code, noisy_code in zip(pressures, clean, noisy))
-    return {"ramp_points": len(pressures), "code_low": clean[0], "code_high": clean[-1],
-            "inl_lsb": abs(codes.worst(list(inl.values()))), "dnl_lsb": abs(codes.worst(list(dnl.values()))),
-            "code_noise_lsb": code_noise(clean, noisy)}
+    write_ramp(record, pressures, clean, noisy)
+    figures = {"ramp_points": len(pressures), "code_low": clean[0], "code_high": clean[-1],
+               "inl_lsb": abs(codes.worst(list(inl.values()))), "dnl_lsb": abs(codes.worst(list(dnl.values()))),
+               "code_noise_lsb": code_noise(clean, noisy)}
+    if mirrored_record:
+        mirrored = [converter.convert(pressure, polarity=1) for pressure in pressures]
+        mirrored_noisy = [converter.convert(pressure, random.Random(f"{seed}:{index}:pol1"), 1)
+                          for index, pressure in enumerate(pressures)]
+        write_ramp(mirrored_record, pressures, mirrored, mirrored_noisy)
+        figures["code_noise_cds_lsb"] = pair_code_noise((clean, noisy), (mirrored, mirrored_noisy))
+    return figures
 
 
 def main():
@@ -512,11 +581,13 @@ def main():
     # The fine range's comparator setting has its own trip search beside the base range's block
     # runs. It is left out of the mismatch samples, where no fine-range row is judged, because
     # there one sample's search stalled ngspice at a decision far from the threshold.
+    # The leakage over temperature (the droop_xz figures) and the pol = 1 ramp are left out of the
+    # mismatch samples too, because no row reads them there.
     sampled = mismatch_drawn(Path(given["SIGNOFF_HEADER"]).read_text(errors="replace"))
     with ThreadPoolExecutor(max_workers=2) as pool:
         if not sampled:
             fine_trip = pool.submit(run_trip, folder / "trip_fine", given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"], True)
-        converter = from_environment(folder)
+        converter = from_environment(folder, temperatures=() if sampled else TEMPERATURES)
         ranges = {"": converter}
         if not sampled:
             comparator, log = comparator_from(fine_trip.result(), folder / "noise.txt")
@@ -528,9 +599,11 @@ def main():
             print(f"{name}{line}" if not line.startswith("#") else line)
     print("# comparator_noise_uv is an estimate from .noise over the integration window; ngspice devices are silent in transient")
     if sampled:
-        print("# mismatch sample: the fine range is characterised in the run without mismatch only")
+        print("# mismatch sample: the fine range, the droop over temperature and the pair means are characterised in the run without mismatch only")
 
-    figures = {name: characterise(each, seed, folder / f"ramp{'_fine' if name else ''}.csv") for name, each in ranges.items()}
+    figures = {name: characterise(each, seed, folder / f"ramp{'_fine' if name else ''}.csv",
+                                  None if name or sampled else folder / "ramp_pol1.csv")
+               for name, each in ranges.items()}
     for name, each in ranges.items():
         low, high = each.window
         print(f"{name}ramp_points = {figures[name]['ramp_points']}")
@@ -549,6 +622,8 @@ def main():
         print(f"inl{suffix}_lsb = {figures[name]['inl_lsb']:.4f}")
         print(f"dnl{suffix}_lsb = {figures[name]['dnl_lsb']:.4f}")
         print(f"code_noise{suffix}_lsb = {figures[name]['code_noise_lsb']:.4f}")
+        if "code_noise_cds_lsb" in figures[name]:
+            print(f"code_noise_cds{suffix}_lsb = {figures[name]['code_noise_cds_lsb']:.4f}")
 
 
 def mismatch_drawn(header):

@@ -104,6 +104,99 @@ def test_records_of_unequal_length_fail():
         model.code_noise([1, 2, 3], [1, 2])
 
 
+# correlated double sampling
+
+MID_CODE_MMHG = (20.5, 150.5, 280.5, 410.5, 500.5)
+
+
+def noisy_ramps(converter):
+    """Noiseless and noisy records of one ramp in each polarity, each conversion with its own draw."""
+    pressures, clean = model.ramp(converter, POINTS)
+    noisy = [converter.convert(pressure, random.Random(index)) for index, pressure in enumerate(pressures)]
+    mirrored = [converter.convert(pressure, polarity=1) for pressure in pressures]
+    mirrored_noisy = [converter.convert(pressure, random.Random(f"{index}:1"), 1) for index, pressure in enumerate(pressures)]
+    return (clean, noisy), (mirrored, mirrored_noisy)
+
+
+def test_both_polarities_of_an_exact_converter_give_the_same_code():
+    converter = ideal()
+    for trim in (0, 8, 13):
+        trimmed = model.replace(converter, trim=trim)
+        assert [trimmed.convert(pressure, polarity=1) for pressure in MID_CODE_MMHG] == \
+            [trimmed.convert(pressure) for pressure in MID_CODE_MMHG]
+
+
+@pytest.mark.parametrize("offset_lsb", [3, -3])
+def test_offset_moves_the_two_polarities_apart_by_the_same_amount(offset_lsb):
+    exact = ideal()
+    converter = ideal()
+    converter.comparator.offset = offset_lsb * lsb_at_x(converter)
+    code = exact.convert(280.5)
+    assert converter.convert(280.5) == code - offset_lsb
+    assert converter.convert(280.5, polarity=1) == code + offset_lsb
+    assert converter.pair_mean(280.5) == code
+
+
+def test_pol_1_swings_x_and_y_to_the_mirrored_side():
+    converter = model.replace(ideal(), trim=13)
+    converter.array.y_gain = {plate: 0.01 * rank for rank, plate in enumerate(model.ON_Y, 1)}
+    converter.array.y_from_x = 0.03
+    step_x, step_y = converter.steps(200, 0b01101_01101)
+    assert step_x != 0 and step_y != 0
+    assert converter.steps(200, 0b01101_01101, 1) == pytest.approx((-step_x, -step_y), abs=1e-12)
+
+
+def test_leakage_is_taken_at_each_polarity_own_levels():
+    # odd about VCM, so the mirrored levels of pol = 1 leak the mirrored charge and both codes move alike
+    exact = ideal()
+    converter = ideal()
+    converter.leakage = model.Leakage([0.0, VREF / 2, VREF], [-1e-10, 0.0, 1e-10], 0.0)
+    moved = [converter.convert(pressure) for pressure in MID_CODE_MMHG]
+    assert moved != [exact.convert(pressure) for pressure in MID_CODE_MMHG]
+    assert [converter.convert(pressure, polarity=1) for pressure in MID_CODE_MMHG] == moved
+
+
+def test_residue_of_pol_1_matches_pol_0_for_an_exact_array():
+    converter = ideal()
+    for pressure in MID_CODE_MMHG:
+        assert converter.residue_lsb(pressure, 1) == pytest.approx(converter.residue_lsb(pressure), abs=1e-9)
+        assert 0 < converter.residue_lsb(pressure, 1) < 1
+
+
+def test_polarity_other_than_0_or_1_fails():
+    with pytest.raises(ValueError):
+        ideal().convert(100, polarity=2)
+
+
+def test_pair_means_of_a_noiseless_converter_show_quantization_alone():
+    first, second = noisy_ramps(ideal(temperature=-273.15))
+    assert model.pair_code_noise(first, second) == pytest.approx(1 / math.sqrt(12), rel=0.01)
+
+
+def test_pair_means_of_codes_half_an_lsb_apart_quantize_in_half_steps():
+    converter = ideal(temperature=-273.15)
+    converter.comparator.offset = 0.25 * lsb_at_x(converter)
+    first, second = noisy_ramps(converter)
+    assert model.pair_code_noise(first, second) == pytest.approx(1 / math.sqrt(48), rel=0.03)
+
+
+def test_pair_means_halve_the_noise_power():
+    sigma_lsb = 0.5
+    converter = ideal(temperature=-273.15)
+    converter.comparator.noise = sigma_lsb * lsb_at_x(converter)
+    first, second = noisy_ramps(converter)
+    assert model.pair_code_noise(first, second) == pytest.approx(math.sqrt((1 / 12 + sigma_lsb ** 2) / 2), rel=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(([1, 2, 3], [1, 2, 3]), ([1, 2], [1, 2])),
+                                           (([1, 2, 3], [1, 2, 3]), ([1, 2, 3], [1, 2]))])
+def test_pair_records_of_unequal_length_fail(first, second):
+    with pytest.raises(ValueError):
+        model.pair_code_noise(first, second)
+    with pytest.raises(ValueError):
+        model.pair_code_noise(second, first)
+
+
 # simulator output
 
 def test_complete_block_log_gives_the_array():
@@ -127,6 +220,14 @@ def test_complete_trip_log_gives_the_comparator():
 def test_cut_or_impossible_trip_log_fails(case):
     with pytest.raises(ngspice.SimulationError):
         model.read_trip((CASES / case).read_text())
+
+
+def test_block_deck_sweeps_the_temperatures_only_when_asked():
+    nominal = model.blocks_deck("header.spice", "cells.spice", 1.8)
+    sampled = model.blocks_deck("header.spice", "cells.spice", 1.8, temperatures=())
+    assert "foreach temperature 0 27 40 50 60 70" in nominal
+    assert "foreach temperature" not in sampled and "wrdata leakage.txt" in sampled
+    assert sampled.rstrip().endswith(".endc\n.end")
 
 
 def test_noise_spectrum_is_read():
