@@ -100,9 +100,9 @@ Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own
 
 ## Model
 
-`jackdaw/model.py` is the converter's behavioural model. It writes the charge balance of the half-bridge against the split array: a trial moves X by the sum over all plates of each plate's weight times its voltage step, over all the capacitance of X. Each weight is the charge that a plate pushes into X with X held, through the bridge for the plates on Y. The comparator keeps a bit when X - Z, less its offset, is positive. Leakage onto X, Y and Z is added along the conversion at each node's level, and the sampled kT/C noise of X and Z and the comparator noise are drawn as Gaussians with fixed seeds.
+`jackdaw/model.py` is the converter's behavioural model. It writes the charge balance of the half-bridge against the split array: a trial moves X by the sum over all plates of each plate's weight times its voltage step, over all the capacitance of X. Each weight is the charge that a plate pushes into X with X held, through the bridge for the plates on Y. The comparator keeps a bit when X - Z, less its offset, is positive, or negative in a pol = 1 conversion, which samples with the drive high and the mirrored start vector and drives the DAC with the inverted vector. Leakage onto X, Y and Z is added along the conversion at each node's level, and the sampled kT/C noise of X and Z and the comparator noise are drawn as Gaussians with fixed seeds.
 
-The model bench (`model`) takes every parameter from block runs at the corner and mismatch sample that signoff gives it. An AC run of the extracted array, with the sensor at 0 mmHg and the comparator on X and Z, gives each plate's weight, the capacitances of X and Z, the coupling from X to Z and the gains onto Y. A DC sweep gives each node's leakage against its voltage at the corner and from 0 C to 70 C. The comparator's offset, the step left on X - Z when the sample is released and its integration window come from a trip search on the whole macro (the fixture of the offset bench). The comparator noise is an estimate from .noise of the input pair with its drains held inside the integration window, weighted by the integrator over that window. The bench then converts a slow ramp from 0 to 520 mmHg with 16 points a code and prints INL and DNL by code density and the code noise. The conversion bench runs the same block runs and prints the model's codes at the five pressures beside the transistor codes.
+The model bench (`model`) takes every parameter from block runs at the corner and mismatch sample that signoff gives it. An AC run of the extracted array, with the sensor at 0 mmHg and the comparator on X and Z, gives each plate's weight, the capacitances of X and Z, the coupling from X to Z and the gains onto Y. A DC sweep gives each node's leakage against its voltage at the corner and from 0 C to 70 C. The comparator's offset, the step left on X - Z when the sample is released and its integration window come from a trip search on the whole macro (the fixture of the offset bench). The comparator noise is an estimate from .noise of the input pair with its drains held inside the integration window, weighted by the integrator over that window. The bench then converts a slow ramp from 0 to 520 mmHg with 16 points a code and prints INL and DNL by code density and the code noise. It converts the same ramp in pol = 1 and prints the code noise of the pair means (code_noise_cds_lsb), each polarity with its own noise draws. A noiseless converter gives 1/sqrt(12) LSB there when its two polarities read alike and 1/sqrt(48) LSB when they lie half an LSB apart. The conversion benches run the same block runs and print the model's codes at the five pressures beside the transistor codes, and the CDS bench the model's codes of both polarities and their means. In a mismatch sample the bench skips the leakage sweep over temperature and the pol = 1 ramp, because no row reads them there.
 
 ## Results
 
