@@ -1,4 +1,4 @@
-droop of the floating nodes over 10 ms and 100 ms holds, drawn T-switch array beside schematic and plain copies
+droop of the floating nodes over 10 ms and 100 ms holds, drawn T-switch array beside schematic, plain and mirrored copies
 
 * gear, because trapezoidal integration rings by 50 uV on the sampled nodes while the switches are on
 .option gmin=1e-15 abstol=1e-15 vntol=1e-6 method=gear
@@ -49,9 +49,26 @@ xplain_hi_fixture plain_hi_x plain_hi_drvs plain_hi_drvr plain_hi_vcm plain_hi_s
 xplain_hi_comparator plain_hi_x plain_hi_z 0 0 0 plain_hi_out vdda 0 comparator
 cplain_hi_out plain_hi_out 0 2f
 
+* mirror is the drawn array held as a pol = 1 conversion holds the same code as t. It samples with the
+* drive high and every plate at the other rail, then the drive and every plate that moves swap the other
+* way, so x and y settle as far from vcm as in t but on the other side, and z stays at vcm.
+* mirror_lo mirrors t_lo, so its y sits at the high end, and mirror_hi mirrors t_hi.
+xmirror_lo mirror_lo_x mirror_lo_z mirror_lo_b9 mirror_lo_b8 mirror_lo_b7 mirror_lo_b6 mirror_lo_b5 mirror_lo_b4 mirror_lo_b3 mirror_lo_b2 mirror_lo_b1 mirror_lo_b0 mirror_lo_drvs mirror_lo_drvr 0 0 0 0 mirror_lo_vcm mirror_lo_sample mirror_lo_sampleb 0 cdac
+xmirror_lo_fixture mirror_lo_x mirror_lo_drvs mirror_lo_drvr mirror_lo_vcm mirror_lo_sample mirror_lo_sampleb mirror_lo_b9 mirror_lo_b8 mirror_lo_b7 mirror_lo_b6 mirror_lo_b5 mirror_lo_b4 mirror_lo_b3 mirror_lo_b2 mirror_lo_b1 mirror_lo_b0
++ risesource 0 risesource risesource 0 refsource risesource risesource risesource risesource
++ cmsource samplesource samplebsource returnsource drivesource hold_fixture
+xmirror_lo_comparator mirror_lo_x mirror_lo_z 0 0 0 mirror_lo_out vdda 0 comparator
+cmirror_lo_out mirror_lo_out 0 2f
+xmirror_hi mirror_hi_x mirror_hi_z mirror_hi_b9 mirror_hi_b8 mirror_hi_b7 mirror_hi_b6 mirror_hi_b5 mirror_hi_b4 mirror_hi_b3 mirror_hi_b2 mirror_hi_b1 mirror_hi_b0 mirror_hi_drvs mirror_hi_drvr 0 0 0 0 mirror_hi_vcm mirror_hi_sample mirror_hi_sampleb 0 cdac
+xmirror_hi_fixture mirror_hi_x mirror_hi_drvs mirror_hi_drvr mirror_hi_vcm mirror_hi_sample mirror_hi_sampleb mirror_hi_b9 mirror_hi_b8 mirror_hi_b7 mirror_hi_b6 mirror_hi_b5 mirror_hi_b4 mirror_hi_b3 mirror_hi_b2 mirror_hi_b1 mirror_hi_b0
++ risesource 0 risesource risesource 0 fallsource 0 0 0 0
++ cmsource samplesource samplebsource returnsource drivesource hold_fixture
+xmirror_hi_comparator mirror_hi_x mirror_hi_z 0 0 0 mirror_hi_out vdda 0 comparator
+cmirror_hi_out mirror_hi_out 0 2f
+
 .control
 set num_threads=1
-foreach copy t s plain
+foreach copy t s plain mirror
   foreach case lo hi
     save {$copy}_{$case}_x {$copy}_{$case}_z x{$copy}_{$case}.y
   end
@@ -72,7 +89,7 @@ tran 10u 101.2m 0 20u
 
 * drift of each node since the start of hold
 let hold = mean(time lt 919.99u) * length(time)
-foreach copy t s plain
+foreach copy t s plain mirror
   foreach case lo hi
     let drift = v({$copy}_{$case}_x) - v({$copy}_{$case}_x)[hold]
     meas tran dv_{$copy}_{$case}_x_10ms find drift at=10.92m

@@ -8,4 +8,7 @@ offset: comparator trip point on the converter's loads, one mismatch sample a ru
 .include sensor.spice
 .include trip.spice
 
+* the search runs again with the macro held as a pol = 1 conversion holds it, for the offset left in a CDS pair
+.param mirror=1
+
 .end

@@ -9,6 +9,11 @@ power over conversions 2 and 3 at 100 S/s
 * conversion 1 follows reset; 2 and 3 run from 11 to 33 periods
 .control
 set wr_singlescale
+* keep only what the power figures read: each supply's node, from which its Norton source's current
+* follows, and the range switch's two devices and vdrv, which carry all the charge of the drive
+save v(vdda) v(vref) v(vcm) v(vddd) v(xcore.vdrv)
+save @m.xcore.xrange.xm3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xrange.xm4.msky130_fd_pr__nfet_01v8[id]
+esave none
 tran 1u 30.1m 0 2u
 * each supply's energy is its charge times the source's open-circuit voltage, ahead of its resistor
 * the currents are written as a voltage source's would be, positive into the source
@@ -17,7 +22,14 @@ foreach supply vdda vref vcm vddd
   let source_{$supply} = v({$supply}) * 0 + open_{$supply}
   let current_{$supply} = (v({$supply}) - open_{$supply}) / @r{$supply}[resistance]
 end
+* the drive's charge, drawn into vdrv from vref through xm3 or from vcm through xm4
+* ngspice gives a transistor's id without its direction, which the voltage across it sets
+let across = v(vref) - v(xcore.vdrv)
+let drive_vref = @m.xcore.xrange.xm3.msky130_fd_pr__pfet_01v8[id] * ((across gt 0) - (across lt 0))
+let across = v(vcm) - v(xcore.vdrv)
+let drive_vcm = @m.xcore.xrange.xm4.msky130_fd_pr__nfet_01v8[id] * ((across gt 0) - (across lt 0))
 wrdata power.data source_vdda current_vdda source_vref current_vref source_vcm current_vcm source_vddd current_vddd
++ drive_vref drive_vcm
 quit
 .endc
 .end

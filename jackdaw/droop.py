@@ -5,6 +5,12 @@ Z has no step of its own: it moves the comparator threshold, so it is divided by
 and so is the difference X - Z that the comparator sees. In the fine range the DAC's plates swing
 to VCM instead of VREF, so the same drift is divided by the steps that the LSB plate gives
 when it rises to VCM.
+
+With correlated double sampling a pol = 0 code moves by +(dX - dZ) and a pol = 1 code by
+-(dX' - dZ'), where the primed drifts are the mirrored copy's, so the mean of the pair keeps half
+their difference. Leakage that is the same at both polarities' levels cancels, and whatever
+differs between the two sides of VCM stays (M1's channel toward its middle node at VCM, or the
+bias dependence of a junction).
 """
 
 import os
@@ -13,7 +19,8 @@ from pathlib import Path
 
 from . import ngspice
 
-COPIES = ("t", "s", "plain")
+MIRROR = "mirror"
+COPIES = ("t", "s", "plain", MIRROR)
 CASES = ("lo", "hi")
 NODES = ("x", "y", "z")
 DIFFERENCE = "xz"
@@ -34,6 +41,23 @@ def droops(found, copies=COPIES, steps=STEP_OF):
             raise ValueError(f"{step} = {found[step]:.3g} V: the LSB step must be positive")
     return {(copy, case, node, hold): abs(found[f"dv_{copy}_{case}_{node}_{hold}"]) / found[steps[node]]
             for copy in copies for case in CASES for node in steps for hold in HOLDS}
+
+
+def pair(found, case, node, hold, steps=STEP_OF):
+    """Drift of t and of its mirror for one node, split into the half sum that a CDS pair cancels and the
+    half difference that it keeps, each over the node's step in LSB and signed."""
+    step = found[steps[node]]
+    if step <= 0:
+        raise ValueError(f"{steps[node]} = {step:.3g} V: the LSB step must be positive")
+    own, mirrored = found[f"dv_t_{case}_{node}_{hold}"], found[f"dv_{MIRROR}_{case}_{node}_{hold}"]
+    return (own + mirrored) / 2 / step, (own - mirrored) / 2 / step
+
+
+def worst_pair(found, hold):
+    """The largest code error left in the mean of a pair over one hold time, and the case that sets it."""
+    kept = {case: abs(pair(found, case, DIFFERENCE, hold)[1]) for case in CASES}
+    case = max(kept, key=kept.get)
+    return kept[case], case
 
 
 def worst(table, copy, hold, nodes=NODES):
@@ -72,6 +96,19 @@ def main(copies):
         value, (_, case, node, _) = worst(fine, "t", "10ms")
         print(f"droop_fine_lsb = {value:.4f}")
         print(f"droop_fine_lsb is set by node {node} with y at its {'low' if case == 'lo' else 'high'} end")
+    if MIRROR in copies:
+        if "t" not in copies:
+            raise ValueError("the mirrored copy is read only beside t")
+        for hold in HOLDS:
+            for case in CASES:
+                for node in NODES:
+                    shared, kept = pair(found, case, node, hold)
+                    print(f"droop_cds_{case}_{node}_{hold}_shared_lsb = {shared:.4f}")
+                    print(f"droop_cds_{case}_{node}_{hold}_kept_lsb = {kept:.4f}")
+        for figure, hold in (("droop_cds_lsb", "10ms"), ("droop_100ms_cds_lsb", "100ms")):
+            value, case = worst_pair(found, hold)
+            print(f"{figure} = {value:.4f}")
+            print(f"{figure} is set by the pair with y at its {'low' if case == 'lo' else 'high'} end in pol = 0")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,10 @@
 
 Each supply's energy is the charge that its bench source delivers times the source's own
 voltage, not the voltage of the node after its series resistor. Charge that flows back into
-a supply is not credited.
+a supply is not credited. The drive's share is the net charge that the range switch passes into
+vdrv from VREF or VCM, times that source's voltage, and is part of the analog power. It is
+netted, because the charge that the plates' steps push back through the range switch returns to
+the decoupled rail and is drawn again from there.
 """
 
 import os
@@ -13,8 +16,12 @@ from . import ngspice
 
 PERIOD = 1 / 1.1e3
 WINDOW = (11 * PERIOD, 33 * PERIOD)
+# a reset released in the clock's low phase starts every conversion one period later
+WINDOWS = {"base": WINDOW, "cds": (12 * PERIOD, 34 * PERIOD)}
 ANALOG = ("vdda", "vref", "vcm")
 SUPPLIES = ANALOG + ("vddd",)
+DRIVE = ("vref", "vcm")
+COLUMNS = 2 * len(SUPPLIES) + len(DRIVE)
 
 
 def positive_area(times, values, start, stop):
@@ -43,6 +50,11 @@ def _positive_trapezoid(first, last, width):
     return 0.5 * high * width * high / (abs(first) + abs(last))
 
 
+def net_area(times, values, start, stop):
+    """Integral of value from start to stop, with value linear between samples."""
+    return positive_area(times, values, start, stop) - positive_area(times, [-value for value in values], start, stop)
+
+
 def source_voltage(volts):
     """The DC value of a bench source, which must not move during the run."""
     level = volts[0]
@@ -52,34 +64,41 @@ def source_voltage(volts):
 
 
 def average_powers(columns, window=WINDOW):
-    """Average delivered power of each supply, in watts.
+    """Average delivered power of each supply and of the drive, in watts.
 
-    columns: time, then the source's own voltage and its current for each supply in SUPPLIES.
+    columns: time, then the source's own voltage and its current for each supply in SUPPLIES, then
+    the current that the range switch passes into vdrv from each rail in DRIVE.
     """
     times, rest = columns[0], columns[1:]
-    if len(rest) != 2 * len(SUPPLIES):
-        raise ValueError(f"{len(rest)} columns where {2 * len(SUPPLIES)} were written")
-    powers = {}
+    if len(rest) != COLUMNS:
+        raise ValueError(f"{len(rest)} columns where {COLUMNS} were written")
+    powers, levels = {}, {}
     for index, name in enumerate(SUPPLIES):
         volts, amps = rest[2 * index], rest[2 * index + 1]
+        levels[name] = source_voltage(volts)
         # ngspice gives a source's current flowing into its positive terminal
         delivered = [-amp for amp in amps]
         charge = positive_area(times, delivered, *window)
-        powers[name] = source_voltage(volts) * charge / (window[1] - window[0])
+        powers[name] = levels[name] * charge / (window[1] - window[0])
+    drive = rest[2 * len(SUPPLIES):]
+    powers["drive"] = sum(levels[name] * net_area(times, amps, *window) for name, amps in zip(DRIVE, drive)) / (window[1] - window[0])
     return powers
 
 
-def main():
+def main(mode="base"):
+    if mode not in WINDOWS:
+        raise ValueError(f"unknown mode {mode}")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    columns = ngspice.table(folder / "power.data", 2 * len(SUPPLIES))
-    powers = average_powers(columns)
+    columns = ngspice.table(folder / "power.data", COLUMNS)
+    powers = average_powers(columns, WINDOWS[mode])
     for name in SUPPLIES:
         print(f"power_{name}_nw = {powers[name] * 1e9:.4f}")
+    print(f"power_drive_nw = {powers['drive'] * 1e9:.4f}")
     print(f"power_nw = {sum(powers[name] for name in ANALOG) * 1e9:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(*sys.argv[1:])
     except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"power: {error}")

@@ -92,3 +92,62 @@ def test_missing_fine_step_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
     with pytest.raises(droop.ngspice.SimulationError):
         droop.main(list(droop.COPIES))
+
+
+def test_pair_keeps_half_the_difference_and_cancels_the_shared_half():
+    values = found(dv_t_lo_x_100ms=-1e-4, dv_mirror_lo_x_100ms=-0.6e-4, dv_t_lo_y_100ms=2e-3, dv_mirror_lo_y_100ms=-2e-3)
+    shared, kept = droop.pair(values, "lo", "x", "100ms")
+    assert shared == pytest.approx(-0.4)
+    assert kept == pytest.approx(-0.1)
+    shared, kept = droop.pair(values, "lo", "y", "100ms")
+    assert shared == pytest.approx(0)
+    assert kept == pytest.approx(0.2)
+
+
+def test_pair_of_the_difference_is_over_the_step_at_x():
+    values = found(dv_t_hi_xz_10ms=3e-5, dv_mirror_hi_xz_10ms=-1e-5)
+    assert droop.pair(values, "hi", "xz", "10ms") == (pytest.approx(0.05), pytest.approx(0.1))
+
+
+def test_worst_pair_is_found_in_either_order():
+    for first, second in ((4e-5, 1e-5), (1e-5, 4e-5)):
+        values = found(dv_t_lo_xz_100ms=first, dv_t_hi_xz_100ms=second, dv_mirror_lo_xz_100ms=0, dv_mirror_hi_xz_100ms=0)
+        value, case = droop.worst_pair(values, "100ms")
+        assert value == pytest.approx(0.1)
+        assert case == ("lo" if first > second else "hi")
+
+
+def test_pair_with_step_of_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        droop.pair(found(lsb_y=-1e-2), "lo", "y", "10ms")
+
+
+def test_main_prints_the_pair_beside_the_node_figure(tmp_path, monkeypatch, capsys):
+    # the shared junction drift of 1 LSB on x and z leaves nothing in the pair, the side-dependent part stays
+    values = found(0.0, dv_t_hi_x_100ms=-2.2e-4, dv_mirror_hi_x_100ms=-1.8e-4, dv_t_hi_z_100ms=-2e-4, dv_mirror_hi_z_100ms=-2e-4,
+                   dv_t_hi_xz_100ms=-0.2e-4, dv_mirror_hi_xz_100ms=0.2e-4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    droop.main(list(droop.COPIES))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["droop_100ms_lsb"]) == pytest.approx(1.1)
+    assert float(printed["droop_100ms_cds_lsb"]) == pytest.approx(0.1)
+    assert float(printed["droop_cds_hi_x_100ms_shared_lsb"]) == pytest.approx(-1.0)
+    assert float(printed["droop_cds_hi_x_100ms_kept_lsb"]) == pytest.approx(-0.1)
+    assert float(printed["droop_cds_hi_z_100ms_kept_lsb"]) == pytest.approx(0)
+
+
+def test_missing_mirror_drift_fails(tmp_path, monkeypatch):
+    values = found()
+    del values["dv_mirror_hi_xz_100ms"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    with pytest.raises(droop.ngspice.SimulationError):
+        droop.main(list(droop.COPIES))
+
+
+def test_mirror_without_t_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in found().items()))
+    with pytest.raises(ValueError):
+        droop.main(["s", droop.MIRROR])
