@@ -77,10 +77,11 @@ plots: layout datasheet-runs
 PLOT_RUNS := build/plots
 
 datasheet-runs: netlist cosim layout
-	rm -rf $(PLOT_RUNS)/conversion $(PLOT_RUNS)/conversion_fine $(PLOT_RUNS)/conversion_coarse $(PLOT_RUNS)/model $(PLOT_RUNS)/droop
+	rm -rf $(PLOT_RUNS)/conversion $(PLOT_RUNS)/conversion_fine $(PLOT_RUNS)/conversion_coarse $(PLOT_RUNS)/conversion_cds $(PLOT_RUNS)/model $(PLOT_RUNS)/droop
 	signoff sim $(CONFIG) conversion --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion
 	signoff sim $(CONFIG) conversion_fine --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion_fine
 	signoff sim $(CONFIG) conversion_coarse --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion_coarse
+	signoff sim $(CONFIG) conversion_cds --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/conversion_cds
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(PLOT_RUNS)/model
 	signoff sim $(CONFIG) droop --corner ff_hot --out $(PLOT_RUNS)/droop
 

@@ -86,6 +86,14 @@ def range_codes(mode, corner):
     return int(found["trim"]), [int(found[f"code_{pressure}mmhg"]) for pressure in pressures]
 
 
+def cds_codes(corner):
+    """The pol = 0 and pol = 1 transistor codes of the CDS bench at the five pressures."""
+    pressures = conversion.MODES["cds"].pressures
+    names = [f"code_pol{polarity}_{pressure}mmhg" for polarity in (0, 1) for pressure in pressures]
+    found = logged(run_folder("conversion_cds", corner) / "command.log", names)
+    return tuple([int(found[f"code_pol{polarity}_{pressure}mmhg"]) for pressure in pressures] for polarity in (0, 1))
+
+
 def ramp(corner):
     path = run_folder("model", corner) / "model/ramp.csv"
     rows = list(csv.reader(read(path).splitlines()))
@@ -209,6 +217,32 @@ def plot_ranges(ranges):
     finish_codes(created, axes, error_axes, "ranges.png", fontsize=6, ncol=2)
 
 
+def plot_cds(pairs):
+    created, (split_axes, error_axes) = figure(2)
+    pressures = conversion.MODES["cds"].pressures
+    for index, (corner, (first, second)) in enumerate(pairs.items()):
+        colour = COLOURS[corner]
+        shifted = [pressure + 6 * (index - 1) for pressure in pressures]
+        means = [(zero + one) / 2 for zero, one in zip(first, second)]
+        split_axes.plot(shifted, [one - zero for zero, one in zip(first, second)], "o-", color=colour, markersize=4,
+                        linewidth=0.8, label=f"{corner}, extracted")
+        error_axes.plot(shifted, codes.fit_errors(pressures, first), "x--", color=colour, markersize=5, linewidth=0.8)
+        error_axes.plot(shifted, codes.fit_errors(pressures, means), "o-", color=colour, markersize=4, linewidth=0.8)
+    error_axes.plot([], [], "x--", color="grey", markersize=5, linewidth=0.8, label="pol = 0 code alone")
+    error_axes.plot([], [], "o-", color="grey", markersize=4, linewidth=0.8, label="mean of the pair")
+    split_axes.set_ylabel("pol 1 - pol 0 (codes)")
+    split_axes.margins(y=0.4)
+    split_axes.legend(loc="upper right", fontsize=7, ncol=3)
+    error_axes.set_ylabel("fit error (LSB)")
+    error_axes.set_ylim(-1.2, 1.2)
+    error_axes.set_xlabel("pressure (mmHg)")
+    error_axes.legend(loc="lower right", fontsize=7, ncol=2)
+    for axes in (split_axes, error_axes):
+        axes.set_xlim(-10, 530)
+        axes.grid(alpha=0.3)
+    save(created, "cds.png")
+
+
 def plot_linearity(ramps):
     created, (inl_axes, dnl_axes) = figure(2)
     for corner, (_, clean) in ramps.items():
@@ -274,6 +308,7 @@ def main():
     # read every run first, so that a missing one stops the script before any picture is replaced
     runs = {corner: (*conversion_codes(corner), ramp(corner)) for corner in CORNERS}
     ranges = {mode: {corner: range_codes(mode, corner) for corner in CORNERS} for mode in ("fine", "coarse")}
+    pairs = {corner: cds_codes(corner) for corner in CORNERS}
     hold, drifts = droop_traces()
     droop, difference = droop_over_temperature()
 
@@ -285,6 +320,7 @@ def main():
 
     plot_codes(runs)
     plot_ranges(ranges)
+    plot_cds(pairs)
     plot_linearity({corner: run[2] for corner, run in runs.items()})
     plot_droop_time(hold, drifts)
     plot_droop_temperature(droop, difference)
