@@ -186,3 +186,9 @@ Mismatch draws outside signoff
 Output latch flip in the comparator testbench
    Once the fine-range copies joined the comparator testbench, the output latch of one of them flipped within a single 2.2 ns step at the clock edge before a strobe, with no set or reset pulse, and its output crossed mid-rail four times. A rerun with a step limit of 0.5 us showed the decision 142 ns after the strobe and no flip, so the testbench now limits its step to 0.5 us.
 
+
+Pol = 1 trip setting moved the pol = 0 search
+   The offset bench's mirrored setting first switched the drive and dac pins through two added voltage sources. They moved X - Z by about 50 nV, which flipped a marginal decision and moved one sample's offset_mv from -3.536 mV to -3.608 mV. The pins are now flipped by zero-valued current sources, which add no entry to the matrix, so the pol = 0 search solves the same circuit as before and gives the same offset_mv sample for sample. ngspice's ``.if`` would have been the plain way to switch them, but within these decks it leaves the kit's parameters undefined.
+
+Logic testbench seed without a pol = 1 exit
+   With the testbench's seed at 11, the randomly written mode pins gave one pol = 1 code and never cleared cds after a pol = 1 conversion, so the check that both exits from CDS are exercised failed. Seed 7 gives four pol = 1 codes and both exits, and the testbench fails when either exit count is zero.

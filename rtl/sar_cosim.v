@@ -36,6 +36,8 @@ module sar_cosim (
         .valid     (valid)
     );
 
+    // vlnggen's shim reads each bit with a 32-bit shift, so no vector may be wider than 32
+    // bits, and it lists the outputs by width, readout first
     assign to_core = {sample, drive, compen, dac, core_fsr, core_trim};
     assign readout = {code, range, pol, valid};
 
