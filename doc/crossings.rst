@@ -162,3 +162,46 @@ After the full-scale ranges and the offset trim were added, the first rerun at c
      - 0.64 us, 1.00 us
 
 The droop rows were run at each crossing over 0 C to 70 C, and the table gives 70 C, where every row is largest. At 70 C ss_cold_cap_low droops exactly as ff_hot_low_supply, because the junction leakage in the kit's models moves with temperature and bias only. The fine range's droop at low supply keeps 5 % to the limit. X sets it, with Z 0.002 LSB lower, and no shorter contacted drain can be drawn under licon.11, licon.5 and poly.7. The furthest plate beyond a rail in the drive switch testbench (0.197 V at ff_hot_cap_high) is DRVR's overshoot above VREF at the drive swap, against the n-well of its pfets at VREF.
+
+Correlated double sampling
+--------------------------
+
+The CDS conversion bench ran at the three crossings at commit 6feda66 with the model of commit d2aaf1a and the offset and power benches of commit fff80ff beside it (``signoff sim benches/crossings.toml conversion_cds``, extracted array, base range, trim = 1000). Each pressure converts a pol = 0 and a pol = 1 pair, and the host's fit runs through the pair means. Every crossing meets both CDS rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ss_cold_cap_low
+     - ff_hot_cap_high
+   * - pol = 0 codes at 0, 130, 260, 390, 520 mmHg
+     - 239, 396, 553, 709, 866
+     - 239, 396, 553, 709, 866
+     - 27, 146, 265, 383, 502
+   * - pol = 1 codes
+     - 241, 398, 554, 711, 867
+     - 241, 397, 554, 710, 867
+     - 29, 148, 267, 385, 504
+   * - Fit error of the pair means
+     - 0.375 LSB
+     - 0.375 LSB
+     - 0.5 LSB
+   * - Model's pair means against the transistors'
+     - 0.5 LSB
+     - 0 LSB
+     - 0.5 LSB
+   * - X through the pol = 1 decisions
+     - 0.403 to 0.930 V
+     - 0.363 to 0.929 V
+     - 0.638 to 1.278 V
+   * - Y through the pol = 1 decisions
+     - 0.400 to 1.012 V
+     - 0.399 to 1.012 V
+     - 0.487 to 1.426 V
+   * - Largest rise of DRVS and of vdac above VREF
+     - 75 mV, 11 mV
+     - 75 mV, 6 mV
+     - 93 mV, 30 mV
+
+The pol = 1 code reads one or two codes above the pol = 0 code everywhere, which is the comparator offset entering the two polarities with opposite signs. The lowest X of a pol = 1 conversion comes for a few nanoseconds at the cycle 1 edge, where the drive falls ahead of the plates that the MSB trial raises, and it lies 0.45 V below VCM at ss_cold_cap_low, still 0.36 V above ground.
