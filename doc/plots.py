@@ -231,7 +231,7 @@ def plot_cds(pairs):
     error_axes.plot([], [], "x--", color="grey", markersize=5, linewidth=0.8, label="pol = 0 code alone")
     error_axes.plot([], [], "o-", color="grey", markersize=4, linewidth=0.8, label="mean of the pair")
     split_axes.set_ylabel("pol 1 - pol 0 (codes)")
-    split_axes.margins(y=0.4)
+    split_axes.set_ylim(-0.5, max(one - zero for first, second in pairs.values() for zero, one in zip(first, second)) + 1.5)
     split_axes.legend(loc="upper right", fontsize=7, ncol=3)
     error_axes.set_ylabel("fit error (LSB)")
     error_axes.set_ylim(-1.2, 1.2)
