@@ -166,7 +166,7 @@ The droop rows were run at each crossing over 0 C to 70 C, and the table gives 7
 Correlated double sampling
 --------------------------
 
-The CDS conversion bench ran at the three crossings at commit 6feda66 with the model of commit d2aaf1a and the offset and power benches of commit fff80ff beside it (``signoff sim benches/crossings.toml conversion_cds``, extracted array, base range, trim = 1000). Each pressure converts a pol = 0 and a pol = 1 pair, and the host's fit runs through the pair means. Every crossing meets both CDS rows.
+The CDS conversion bench ran at the three crossings at commit daca1e6 (``signoff sim benches/crossings.toml conversion_cds``, extracted array, base range, trim = 1000). Each pressure converts a pol = 0 and a pol = 1 pair, and the host's fit runs through the pair means. Every crossing meets both CDS rows.
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ Block diagram
 Pins of cdc_core
 ----------------
 
-Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macro VREF carries 10.9 pF of MIM decoupling, VCM 1.8 pF, vdrv 3.6 pF and vdac 1.8 pF. Every pfet that passes VREF, VCM or a level taken from them has its n-well on VREF, so no power-up order and no range can forward bias it, provided that VCM is never above VREF.
+Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macro VREF carries 10.9 pF of MIM decoupling, VCM 1.8 pF, vdrv 3.6 pF and vdac 1.8 pF. Every pfet that passes VREF, VCM or a level taken from them has its n-well on VREF, so no power-up order and no range holds it forward biased, provided that VCM is never above VREF. DRVS and vdac still rise above VREF for a few nanoseconds at a drive swap and at a range change (Rise above VREF under Electrical characteristics).
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macr
      - Comparator input X and the sensor's electrode on it. It floats during a conversion and carries no ESD structure.
    * - drvs
      - analog output
-     - Drive of the sensor's other plate, at ground while sampling and at the drive's high level (VREF, or VCM in the coarse range) from cycle 1 to cycle 10
+     - Drive of the sensor's other plate. In a pol = 0 conversion it is at ground while sampling and at the drive's high level (VREF, or VCM in the coarse range) from cycle 1 to cycle 10, and a pol = 1 conversion reverses the two levels.
    * - clk
      - input
      - Conversion clock, 1.1 kHz. The comparator evaluates while clk is low and compen is high.
@@ -124,7 +124,7 @@ Every logic pin passes through a sky130_fd_sc_hd buffer on VDDD. Inside the macr
      - ground
      - Common ground
 
-The host writes two mode inputs of sar_logic and reads three outputs.
+The host writes three mode inputs of sar_logic and reads four outputs.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,9 @@ The host writes two mode inputs of sar_logic and reads three outputs.
    * - trim[3:0]
      - input
      - Offset trim: the window moves by trim - 8 steps, and 1000 is no shift
+   * - cds
+     - input
+     - Correlated double sampling: 1 alternates the polarity from one conversion to the next
    * - code[9:0]
      - output
      - Result of the last conversion, held until the next one ends
@@ -148,6 +151,9 @@ The host writes two mode inputs of sar_logic and reads three outputs.
    * - range[1:0]
      - output
      - Range that the code was converted in, registered with it
+   * - pol
+     - output
+     - Polarity that the code was converted in, registered with it
 
 Timing
 ------
@@ -182,7 +188,7 @@ rst_n must be asserted once after power-up. While it is low, the logic holds cyc
 Ranges and offset trim
 ----------------------
 
-sar_logic registers fsr[1:0], trim[3:0] and cds on the rising edge that starts a sample, which is the cycle 0 edge that also registers the previous code and asserts valid, or the first rising edge after rst_n is released while clk is low. cdc_core and the logic's own sequence are driven only from those registers, so a write never moves a plate while X holds its charge. A write made after valid of conversion k first applies to conversion k+2, because conversion k+1 was set up on the edge that asserted valid. Code k+1 therefore still comes in the old mode, tagged with it. The registers reset to fsr = 00, trim = 1000 and cds = 0. Each code leaves with range[1:0] and pol, the range and the polarity it was converted in. A pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
+sar_logic registers fsr[1:0], trim[3:0] and cds on the rising edge that starts a sample, which is the cycle 0 edge that also registers the previous code and asserts valid, or the first rising edge after rst_n is released while clk is low. cdc_core and the logic's own sequence are driven only from those registers, so a write never moves a plate while X holds its charge. A write made after valid of conversion k first applies to conversion k+2, because conversion k+1 was set up on the edge that asserted valid. Code k+1 therefore still comes in the old mode, tagged with it. The registers reset to fsr = 00, trim = 1000 and cds = 0. Each code leaves with range[1:0] and pol, the range and the polarity it was converted in. A pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises. cds is also read by the drive and plate registers on that edge, so a cds write inside that window can leave one conversion's drive or plates at the other polarity's level and its code wrong. Writing just after valid rises leaves about 10 ms before the next registering edge.
 
 The range sets the high level of the DAC plates (vdac) and of the drive (vdrv). VCM is half of VREF, so each range scales the code by exactly 2 against the base range, and the code stays ratiometric to VREF.
 
@@ -323,7 +329,7 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Every figure below comes from the CI run of commit 6bab79e (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt and then ``signoff run`` on signoff/jackdaw.toml and signoff/cdac.toml), unless another run is named in its row. In that run every row below met its limit except the stretch row for droop over 100 ms.
+Limits are the specification's. Every figure below comes from the CI run of commit 5f516af (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt, routes the SAR logic and then runs ``signoff run`` on signoff/cdac.toml and signoff/jackdaw.toml), unless another run is named beside it. Both configurations ended SIGNOFF PASS in that run, with all 23 rows of signoff/jackdaw.toml that are not stretch rows met and all six planted faults caught. Every row below met its limit except the stretch rows for droop over 100 ms in the base mode, which are missed at 60 C and 70 C, and the stretch row for the offset left in a CDS pair, which that run did not judge (Correlated double sampling, below).
 
 Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow. "Drawn layout" means the DAC array alone, as signoff/cdac.toml checks it.
 
@@ -397,7 +403,13 @@ Each range is converted at five equally spaced pressures over its window, after 
      - 0.5 LSB
      -
      -
-     - 1.95 LSB, missed
+     - 1.946 LSB, missed
+     - extracted
+   * - Droop over 100 ms at 10 S/s, 0 C to 70 C (stretch row)
+     - 0.5 LSB
+     -
+     -
+     - 0.032 to 1.946 LSB, missed at 60 C (0.74 LSB) and 70 C
      - extracted
    * - Droop with plain switches over 10 ms, 70 C
      -
@@ -566,6 +578,137 @@ Each range is converted at five equally spaced pressures over its window, after 
      - 0.527 V to 1.487 V
      - extracted
 
+.. list-table:: Correlated double sampling (cds = 1, base range, trim = 1000, 0 to 520 mmHg)
+   :header-rows: 1
+   :widths: 30 10 11 11 11 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Fit error of the pair means at 0, 130, 260, 390 and 520 mmHg
+     - 1 LSB at tt, 2 LSB at every corner
+     - 0.375 LSB
+     - 0.625 LSB
+     - 0.375 LSB
+     - extracted
+   * - pol = 0 codes at the five pressures
+     -
+     - 123, 259, 395, 531, 667
+     - 27, 146, 265, 384, 502
+     - 239, 396, 552, 709, 866
+     - extracted
+   * - pol = 1 codes at the five pressures
+     -
+     - 125, 261, 397, 533, 668
+     - 29, 147, 266, 385, 503
+     - 241, 398, 554, 711, 867
+     - extracted
+   * - Pair means at the five pressures
+     -
+     - 124, 260, 396, 532, 667.5
+     - 28, 146.5, 265.5, 384.5, 502.5
+     - 240, 397, 553, 710, 866.5
+     - extracted
+   * - Model pair means at the five pressures
+     -
+     - 124, 260, 396, 532, 668
+     - 28.5, 146.5, 265.5, 384.5, 503
+     - 240, 397, 553, 710, 866.5
+     - model
+   * - Model pair means against transistor pair means
+     -
+     - 0.5 LSB
+     - 0.5 LSB
+     - 0 LSB
+     - model, extracted
+   * - Code noise of the pair means with quantization, rms
+     -
+     - 0.33 LSB
+     - 0.32 LSB
+     - 0.36 LSB
+     - model, estimate
+   * - Comparator offset sigma left in the pair's mean, the offset row's 20 samples (stretch row)
+     - 3 mV
+     - 0.027 mV, not judged in this run (2.34 mV without the pair)
+     -
+     -
+     - extracted
+   * - Droop's code error over 100 ms at 10 S/s, 70 C, left in the pair's mean (stretch row)
+     - 0.5 LSB
+     -
+     -
+     - 0.0026 LSB (without the pair 0.0103 LSB of X - Z, and X alone 1.946 LSB)
+     - extracted
+   * - Droop's code error over 10 ms, 70 C, left in the pair's mean
+     -
+     -
+     -
+     - 0.0003 LSB (without the pair 0.0010 LSB of X - Z)
+     - extracted
+   * - Analog power at 100 S/s (stretch row)
+     - 30 nW
+     - 3.81 nW (4.72 nW with cds = 0)
+     -
+     -
+     - extracted
+   * - Drive's share of the analog power
+     -
+     - 0.75 nW (1.51 nW with cds = 0)
+     -
+     -
+     - extracted
+   * - Power of the SAR logic at 1.1 kHz, typical library
+     -
+     - 5.05 nW (4.97 nW with cds = 0)
+     -
+     -
+     - routed
+   * - Whole macro at 100 S/s
+     -
+     - 9.14 nW, 91.4 pJ a conversion
+     -
+     -
+     - extracted, routed
+   * - X through the pol = 1 decisions
+     -
+     - 0.490 V to 1.100 V
+     - 0.441 V to 1.043 V
+     - 0.538 V to 1.138 V
+     - extracted
+   * - Y through the pol = 1 decisions
+     -
+     - 0.444 V to 1.296 V
+     - 0.398 V to 1.167 V
+     - 0.490 V to 1.237 V
+     - extracted
+   * - X through a pair, from the end of each sample to the start of the next
+     -
+     - 0.490 V to 1.330 V
+     - 0.382 V to 1.278 V
+     - 0.538 V to 1.313 V
+     - extracted
+   * - Y through a pair, from the end of each sample to the start of the next
+     -
+     - 0.444 V to 1.353 V
+     - 0.398 V to 1.220 V
+     - 0.490 V to 1.488 V
+     - extracted
+   * - DRVS through a pair
+     -
+     - -0.059 V to 1.879 V
+     - -0.056 V to 1.689 V
+     - -0.061 V to 2.070 V
+     - extracted
+   * - DRVR through a pair
+     -
+     - -0.127 V to 1.881 V
+     - -0.152 V to 1.711 V
+     - -0.114 V to 2.055 V
+     - extracted
+
 .. list-table:: Common to every range
    :header-rows: 1
    :widths: 30 10 11 11 11 15
@@ -587,6 +730,12 @@ Each range is converted at five equally spaced pressures over its window, after 
      - 0.31 LSB
      - 0.44 LSB
      - 0.25 LSB
+     - model
+   * - DNL of the nominal array without mismatch
+     - 0.75 LSB
+     - 0.13 LSB
+     -
+     -
      - model
    * - Comparator input noise, rms (estimate from .noise), base and coarse ranges
      -
@@ -636,21 +785,21 @@ Each range is converted at five equally spaced pressures over its window, after 
      -
      -
      - extracted
-   * - Power of the SAR logic at 1.1 kHz, typical library
+   * - Power of the SAR logic at 1.1 kHz, typical library, cds = 0
      -
-     - 4.29 nW
+     - 4.97 nW
      -
      -
      - routed
    * - Whole macro at 100 S/s, base range
      -
-     - 9.30 nW, 93.0 pJ a conversion
+     - 9.98 nW, 99.8 pJ a conversion
      -
      -
      - extracted, routed
    * - Energy per conversion step, base range
      -
-     - 149 fJ
+     - 160 fJ
      -
      -
      - extracted, routed, model
@@ -668,7 +817,7 @@ Each range is converted at five equally spaced pressures over its window, after 
      - RTL, synthesised, routed
    * - Cells of the SAR logic, without tap and fill cells
      -
-     - 183, of which 41 registers, 42 timing repair buffers and 5 clock buffers (160 after synthesis)
+     - 244, of which 45 registers, 49 timing repair buffers and 5 clock buffers (213 after synthesis)
      -
      -
      - routed
@@ -680,7 +829,7 @@ Each range is converted at five equally spaced pressures over its window, after 
      - routed
    * - Worst setup and hold slack, slow and fast library corners, 5 % derate
      - 0 ns
-     - 998.4 ns, 0.247 ns
+     - 997.97 ns, 0.247 ns
      -
      -
      - routed
@@ -697,6 +846,74 @@ Each range is converted at five equally spaced pressures over its window, after 
      -
      - drawn layout, extracted
 
+.. list-table:: Rise above VREF (largest v(drvs) - v(vref) and v(vdac) - v(vref) through the conversion bench's run)
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Mode
+     - DRVS, tt
+     - DRVS, ss_cold
+     - DRVS, ff_hot
+     - vdac, tt
+     - vdac, ss_cold
+     - vdac, ff_hot
+   * - base range
+     - 127 mV
+     - 152 mV
+     - 207 mV
+     - 18 mV
+     - 21 mV
+     - 35 mV
+   * - fine range
+     - 119 mV
+     - 110 mV
+     - 119 mV
+     - 3 mV
+     - 2 mV
+     - 34 mV
+   * - coarse range
+     - -769 mV
+     - -680 mV
+     - -846 mV
+     - 1 mV
+     - 1 mV
+     - 1 mV
+   * - CDS, base range
+     - 83 mV
+     - 73 mV
+     - 95 mV
+     - 16 mV
+     - 3 mV
+     - 35 mV
+   * - CDS, fine range (``make cds-ranges`` at commit 152fa4e)
+     - 60 mV
+     - 57 mV
+     - 66 mV
+     - 3 mV
+     - 2 mV
+     - 34 mV
+   * - CDS, coarse range (``make cds-ranges`` at commit 152fa4e)
+     - -809 mV
+     - -680 mV
+     - -904 mV
+     - 3 mV
+     - 2 mV
+     - 3 mV
+   * - Change from the fine to the coarse range (review of the ranges)
+     - 180 mV for 3 to 5 ns
+     -
+     -
+     -
+     -
+     -
+   * - Change from the coarse to the base range (review of the ranges)
+     -
+     -
+     -
+     -
+     - 55 mV
+     -
+
 The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. Around the carries at tt, ``make carries`` (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
 
 INL and DNL are taken in the base range by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. The DAC's linearity in its own LSB does not depend on the level its plates swing to, so INL and DNL in LSB hold in every range.
@@ -707,32 +924,93 @@ ngspice devices are silent in a transient, so the comparator noise is an estimat
 
 Droop is a node's drift over the 10 ms hold divided by its own step when the LSB toggles, or by the step at X for Z. CZ carries 128 units, so X sets the droop at every temperature. Each of X, Y and Z carries one 0.42/0.15 um drain, which leaks about 68 fA at ff_hot and 70 C, and no other junction balances it. Droop falls steadily with temperature, from 0.195 LSB at 70 C to 0.074 LSB at 60 C, 0.028 LSB at 50 C and 0.011 LSB at 40 C. X and Z leak alike, so X - Z, which the comparator sees, drifts only 0.0010 LSB in the base range and 0.0021 LSB in the fine range. In the fine range X droops 0.389 LSB and Z 0.387 LSB, each against the fine range's LSB at X, and Y 0.012 LSB. The copy with plain switches droops about as much as the T-switch array, because every node is sampled at VCM and the purge of the middle node changes only the channel current. signoff/cdac.toml also meets the 0.5 LSB droop row on the drawn array alone.
 
-The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage. At tt in the base range VREF takes 3.60 nW, VDDA 1.10 nW and VCM 0.03 nW. In the fine range VDDA takes 4.86 nW, VREF 1.60 nW and VCM 0.46 nW, because the comparator charges about 1 pF more on each drain at every decision. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is the whole macro's energy per conversion divided by 2 to the power of the effective number of bits, 9.28. That is 10 less log2 of the model's code noise at tt (0.4749 LSB) over the 0.289 LSB of quantization alone.
+The analog power is the charge delivered by VDDA, VREF and VCM times each source's voltage. At tt in the base range VREF takes 3.60 nW, VDDA 1.10 nW and VCM 0.03 nW. In the fine range VDDA takes 4.86 nW, VREF 1.60 nW and VCM 0.46 nW, because the comparator charges about 1 pF more on each drain at every decision. The drive's share is the net charge that range_switch passes into vdrv from VREF or VCM times that source's voltage, and it is part of the analog power. It is 1.51 nW in the base and fine ranges and 0.23 nW in the coarse range, whose drive swings to VCM. The pin buffers draw 0.28 nW to 0.31 nW from VDDD over the ranges and CDS, which is reported apart. The logic power is OpenSTA's report for the routed netlist at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00, trim = 1000 and cds = 0, and of a second run with cds = 1. The whole macro adds the analog power, the pin buffers and the logic. The energy per conversion step is the whole macro's energy per conversion divided by 2 to the power of the effective number of bits, 9.28. That is 10 less log2 of the model's code noise at tt (0.4749 LSB) over the 0.289 LSB of quantization alone.
 
-DRVS overshoots the supply by 0.19 V for about 2 ns at the swap back that ends a conversion, where the DAC plates return to the start vector at the same time. The drive_switch testbench alone has no plates beside it and gives a smaller excursion. Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner).
+In CDS the conversion bench converts each pressure as a pol = 0 and a pol = 1 pair, and the host's fit runs through the pair means. The pol = 0 codes equal the base range's, and the pol = 1 codes lie one or two codes above them, because the comparator offset enters the two polarities with opposite signs. That split is quantized to one or two codes, so the means carry half-code steps that the line through the end points does not follow. Their fit error comes in steps of 0.125 LSB and is 0.375 to 0.625 LSB over the corners, against 0 to 0.75 LSB for the pol = 0 codes alone. The model converts both polarities from the same block runs, and its pair means lie within 0.5 LSB of the transistors' at every corner. No row judges that agreement.
+
+Through the pol = 1 decisions X stays between 0.44 V and 1.14 V and Y between 0.40 V and 1.30 V over the corners. In a pol = 1 conversion X is lowest for a few nanoseconds at the cycle 1 edge, where the drive falls ahead of the plates that the MSB trial raises, and highest at the end of the conversion, when the plates go to the next sample's start vector. The lowest X of a pair, 0.382 V at ss_cold, comes at the end of the pol = 0 conversion, when the plates go to the mirrored start vector. DRVR dips to -0.152 V at ss_cold in CDS, against at most -0.043 V in the base range.
+
+CDS in the fine and coarse ranges is not part of CI. ``make cds-ranges`` ran it at commit 152fa4e, whose circuits and benches are those of 5f516af. Each range first runs its trim search at 0 mmHg on the pair means, and picks the same trims as the range benches. No row judges these runs, and every fit error lies within the CDS rows' limits.
+
+.. list-table:: Correlated double sampling in the fine and coarse ranges (``make cds-ranges`` at commit 152fa4e, extracted)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Fine range, trim
+     - 1000
+     - 1011
+     - 0100
+   * - Fine range, pair means at 0, 65, 130, 195 and 260 mmHg
+     - 232.5, 368.5, 505, 641, 777
+     - 232.5, 351.5, 470, 589, 708
+     - 208.5, 365, 522, 679, 835
+   * - Fine range, fit error of the pair means
+     - 0.25 LSB
+     - 0.25 LSB
+     - 0.625 LSB
+   * - Fine range, model pair means against transistor pair means
+     - 0.5 LSB
+     - 0.5 LSB
+     - 1 LSB
+   * - Coarse range, trim
+     - 1111
+     - 1111
+     - 1111
+   * - Coarse range, pair means at 0, 130, 260, 390 and 520 mmHg
+     - 181.5, 249.5, 317.5, 385.5, 453
+     - 133.5, 192.5, 252, 311.5, 370.5
+     - 239.5, 317.5, 396, 474.5, 552.5
+   * - Coarse range, fit error of the pair means
+     - 0.375 LSB
+     - 0.25 LSB
+     - 0.25 LSB
+   * - Coarse range, model pair means against transistor pair means
+     - 0.5 LSB
+     - 1 LSB
+     - 0.5 LSB
+
+The code noise of the pair means comes from the model, which converts its slow ramp in both polarities, each with its own noise draws, and takes the rms distance of each mean from the input. It is 0.32 to 0.36 LSB over the corners, against 0.45 to 0.51 LSB for one conversion, with the comparator noise again an estimate from .noise. A noiseless converter gives 0.289 LSB there when its two polarities read alike and 0.144 LSB when they lie half an LSB apart.
+
+The offset bench runs its trip search on each of the 20 mismatch samples a second time, with the macro held as a pol = 1 conversion holds it, and prints half the difference of the two trip points (offset_cds_mv), which is the offset left in the pair's mean. Over the 20 samples its sigma is 0.027 mV, against 2.34 mV for one conversion, with a mean of -0.012 mV and the largest sample 0.065 mV in magnitude. That sigma lies at the trip search's resolution, 26 uV in pol = 1 and 36 uV in pol = 0, and the pair cancels the offset to within what the bench resolves. signoff reported the stretch row offset_cds_sigma as not measured in that run, because it took 0.027 for a figure that had lost its unit's prefix, so the row was not judged there. The sigma above is computed from the 20 printed values, and the offset bench's configuration now lists offset_cds_mv as printed in mV.
+
+In CDS the droop bench holds a second copy of the drawn array at the levels of a pol = 1 conversion, with the drive and every plate at the other rail, and half the difference between the two copies' drift of X - Z is the code error left in the pair's mean. Over 100 ms at ff_hot and 70 C, X droops 1.946 LSB by its own step and Z nearly as much, so one conversion's code moves by only the 0.0103 LSB of X - Z, and the pair's mean keeps 0.0026 LSB, which meets the stretch row at 10 S/s. Over 10 ms the mean keeps 0.0003 LSB. Most of what is left comes from the bench's gmin of 1e-15 S across each junction, which draws more current at the higher level. A rerun of the deck with gmin at 1e-17 S, made while the bench was built, brought X's part down to about 0.0001 LSB, so 0.0026 LSB is an upper bound set by the bench. The stretch row droop_10sps stays each node's own droop and is still missed at 1.946 LSB.
+
+In CDS the drive swaps once a conversion instead of twice, so its share of the analog power halves, from 1.51 nW to 0.75 nW, and the analog power falls from 4.72 nW to 3.81 nW (VDDA 1.08 nW, VREF 2.63 nW and VCM 0.10 nW). The routed logic draws 5.05 nW with cds = 1 against 4.97 nW with cds = 0, and the whole macro in CDS takes 9.14 nW.
+
+The pfets that pass DRVS and vdac have their n-wells on VREF, and every conversion bench prints the largest rise of each above the VREF node inside the macro. That node sits behind the bench's 1 kohm source resistance, so the rise can exceed a node's peak less the supply. At ff_hot in the base range DRVS peaks at 2.171 V, 0.19 V above the 1.98 V supply and 207 mV above the VREF node, at the swap back that ends a conversion, where the DAC plates return to the start vector at the same time. Every rise of DRVS comes at a drive swap and lasts a few nanoseconds. The drive_switch testbench alone has no plates beside it and gives a smaller excursion. In CDS the drive never swaps back, and DRVS rises at most 95 mV above VREF. In the coarse range the drive swings to VCM and DRVS stays at least 0.68 V below VREF, which the table gives as negative figures. The conversion benches never change the range. The range-change figures in the table come from the review of the ranges, whose own runs on the extracted array measured them and which no CI bench repeats. The n-well junctions are therefore forward biased by at most about 0.2 V, and only for nanoseconds.
+
+Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.908 ns at the slow corner).
 
 Main curves
 -----------
 
 .. figure:: codes.png
 
-   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+   Codes against pressure at tt, ss_cold and ff_hot. Dots are the transistor codes of the conversion bench (extracted), crosses the model's codes at the same pressures, thin lines the model's slow ramp, and dashed lines the host's two-point fit through the transistor codes at 0 and 520 mmHg. The lower panel gives each code's distance from its own two-point fit, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: ranges.png
 
-   Codes against pressure in the fine range (0 to 260 mmHg, circles) and the coarse range (0 to 520 mmHg, squares) at tt, ss_cold and ff_hot, each after the trim search at 0 mmHg, with the trim it chose in the legend (transistors, extracted). The lower panel gives each code's distance from the host's two-point fit through the codes at the window's ends, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+   Codes against pressure in the fine range (0 to 260 mmHg, circles) and the coarse range (0 to 520 mmHg, squares) at tt, ss_cold and ff_hot, each after the trim search at 0 mmHg, with the trim it chose in the legend (transistors, extracted). The lower panel gives each code's distance from the host's two-point fit through the codes at the window's ends, with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
+
+.. figure:: cds.png
+
+   Correlated double sampling in the base range at trim = 1000, at tt, ss_cold and ff_hot (transistors, extracted). The upper panel gives the pol = 1 code less the pol = 0 code at each pressure. The lower panel gives the distance from the host's two-point fit of the pol = 0 codes alone (crosses, dashed) and of the pair means (dots), with the corners moved a few mmHg apart. Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: linearity.png
 
-   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. The table gives the worst of the 10 mismatch samples instead. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+   INL and DNL by code density over a slow ramp of 16 points a code (model, nominal array without mismatch). INL is drawn at every corner and DNL at tt. The table gives the worst of the 10 mismatch samples instead. Each DNL step at tt is one or two ramp points of 1/16 LSB. Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_time.png
 
-   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted), its schematic copy and a schematic copy with plain switches. Each colour and line style holds two lines, for Y at the low and the high end of its swing, which coincide. On the extracted array X and Z drift alike (0.195 LSB on X over 10 ms), so X - Z, which the comparator sees, moves 0.001 LSB. The schematic T-switch copy and the plain copy coincide (0.213 LSB on Z over 10 ms), because every node is sampled at VCM, so the gap to the extracted array comes from the extraction and not from the switch. Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+   Drift of X and Z at ff_hot and 70 C from the start of hold, in LSB at X, for the T-switch array (extracted), its schematic copy and a schematic copy with plain switches. Each colour and line style holds two lines, for Y at the low and the high end of its swing, which coincide. On the extracted array X and Z drift alike (0.195 LSB on X over 10 ms), so X - Z, which the comparator sees, moves 0.001 LSB. The schematic T-switch copy and the plain copy coincide (0.213 LSB on Z over 10 ms), because every node is sampled at VCM, so the gap to the extracted array comes from the extraction and not from the switch. Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: droop_temperature.png
 
-   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (X) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py from the CI run of commit 6bab79e (``python3 doc/plots.py build/signoff/jackdaw``).
+   Droop over 10 ms at ff_hot with the temperature set from 0 C to 70 C, for the worst node (X) and for the difference X - Z that the comparator sees (extracted). Drawn by doc/plots.py from the CI run of commit 5f516af (``python3 doc/plots.py build/signoff/jackdaw``).
 
 .. figure:: cdac_layout.png
 
@@ -743,7 +1021,7 @@ Limits of use
 
 X carries no ESD structure, because the sensor is bonded on the die and X never reaches a pad. A pad's diodes on X would leak about 20 pA at 70 C and move the code by tens of LSB in one conversion.
 
-The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot and 70 C reaches 1.95 LSB in the base range, which misses the 0.5 LSB stretch row.
+The converter is characterized with a 1.1 kHz clock only. A slower clock lengthens the hold, and over a 100 ms conversion (10 S/s) the droop at ff_hot reaches 1.946 LSB at 70 C and 0.74 LSB at 60 C in the base range, which misses the 0.5 LSB stretch row. X and Z droop alike, so one conversion's code moves by 0.0103 LSB at 70 C, and a CDS pair's mean keeps 0.0026 LSB of it.
 
 VREF and VCM come from outside the macro and are not generated on the die. The code is ratiometric to VREF. VCM is half of VREF in every testbench, and other levels have not been simulated.
 

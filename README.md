@@ -44,11 +44,11 @@ The converter has three full-scale ranges and an offset trim, set by the host's 
 
 The start vector is dac[9:0] = 0000010000, which leaves the plate of LSB-side bit 4 low while sampling (plates b[9:0] = 1111101111). Y then stays between VCM - 15/64 VREF and VCM + 16/64 VREF.
 
-Every pfet that passes VREF, VCM or a level taken from them (DRVS, DRVR, vdac, vdrv, a plate) has its n-well on VREF. VCM is derived from VREF and never above it, so no power-up order and no range can forward bias one of those junctions.
+Every pfet that passes VREF, VCM or a level taken from them (DRVS, DRVR, vdac, vdrv, a plate) has its n-well on VREF. VCM is derived from VREF and never above it, so no power-up order and no steady level can forward bias one of those junctions. Edges can, by up to about 0.2 V for a few nanoseconds (Codes in each range).
 
 ## Modes
 
-sar_logic takes the mode pins on the rising edge that starts a sample and drives cdc_core and its own sequence only from those registers, so a write never moves a plate while X holds its charge. That edge also registers the finished code and raises valid, so a write made after valid of conversion k first applies to conversion k+2: the conversion already started at that edge still runs in the old mode, and its code is tagged with it. Every code leaves tagged with the range and the polarity it was converted in. A conversion runs back to back with the next, and a pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises, which leaves about 10 ms before the next registering edge.
+sar_logic takes the mode pins on the rising edge that starts a sample and drives cdc_core and its own sequence only from those registers, so a write never moves a plate while X holds its charge. That edge also registers the finished code and raises valid, so a write made after valid of conversion k first applies to conversion k+2: the conversion already started at that edge still runs in the old mode, and its code is tagged with it. Every code leaves tagged with the range and the polarity it was converted in. A conversion runs back to back with the next, and a pin that changes within about 1 us of the registering edge may be taken in part, so the host should write the mode pins just after valid rises. cds is also read by the drive and plate registers on that edge, so a cds write inside that window can leave one conversion's drive or plates at the other polarity's level and its code wrong. Writing just after valid rises leaves about 10 ms before the next registering edge.
 
 | Port of sar_logic | Direction | Function |
 |---|---|---|
@@ -96,7 +96,7 @@ The DAC array and its three T-switches (cdac) are drawn by `layout/cdac.tcl` in 
 
 The drawn block has its own sign-off configuration, `signoff/cdac.toml`, which holds DRC, LVS and the droop row on its extraction. In `signoff/jackdaw.toml` cdac carries its layout, so the droop, conversion, power, offset and comparator benches simulate the extracted array, while every other block is simulated from its schematic. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, so the rows below that name the extracted array read that way in its report although cdac is simulated from its extraction.
 
-Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low. In the CI run of commit 6bab79e the base range at trim = 1000 gives code 27 at ss_cold and 0 mmHg and code 866 at ff_hot and 520 mmHg, which leaves 27 codes of margin below the window and 157 above it, up to the top code 1023. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
+Magic extracts about 3.5 fF from each unit's metal4 top-plate contact to its own metal3 bottom plate, inside the footprint where the MIM's top plate lies between the two. Coff is trimmed with that coupling left out, because the top plate screens it, so on silicon the codes would keep about 60 codes of margin at each end of the range. The extracted netlist keeps it, so on the extracted array every unit reads about 5.5 % large and the codes sit about 40 codes low. In the CI run of commit 5f516af the base range at trim = 1000 gives code 27 at ss_cold and 0 mmHg and code 866 at ff_hot and 520 mmHg, which leaves 27 codes of margin below the window and 157 above it, up to the top code 1023. Cye keeps the coupling, because it lies on every unit on both sides of the bridge ratio.
 
 ## Model
 
@@ -106,7 +106,7 @@ The model bench (`model`) takes every parameter from block runs at the corner an
 
 ## Results
 
-Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 6bab79e, unless another run is named beside it. signoff/cdac.toml ended SIGNOFF PASS and signoff/jackdaw.toml SIGNOFF OPEN, with only the CDS rows open. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet gives them as a reference manual with the main curves.
+Each figure below comes from the CI run (`.ci/run` from a fresh clone with an empty HOME, `signoff run` on both configurations) of commit 5f516af, unless another run is named beside it. signoff/cdac.toml and signoff/jackdaw.toml both ended SIGNOFF PASS. The view is given for each. "Extracted" means that cdac is its extracted layout and every other block its schematic. "Model" means the Python model with its parameters from block runs of the extracted array at the same corner. "Routed" means the SAR logic from the flow. The datasheet gives them as a reference manual with the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -119,25 +119,32 @@ Each figure below comes from the CI run (`.ci/run` from a fresh clone with an em
 | model_agreement | 1 LSB | 0 LSB | 1 LSB | 0 LSB | conversion, model and extracted |
 | inl, worst of 10 samples | 1 LSB | 0.32 LSB | 0.27 LSB | 0.37 LSB | model |
 | dnl, worst of 10 samples | 0.75 LSB | 0.31 LSB | 0.44 LSB | 0.25 LSB | model |
+| dnl_nominal, the array without mismatch | 0.75 LSB | 0.13 LSB | | | model |
 | code_noise | 0.7 LSB | 0.47 LSB | 0.45 LSB | 0.51 LSB | model, comparator noise an estimate from .noise |
 | code_noise_fine | 0.7 LSB | 0.50 LSB | 0.49 LSB | 0.53 LSB | model, comparator noise an estimate from .noise |
+| codes_cds_typical (fit error of the pair means) | 1 LSB | 0.375 LSB | | | conversion_cds, extracted |
+| codes_cds_corners | 2 LSB | 0.375 LSB | 0.625 LSB | 0.375 LSB | conversion_cds, extracted |
 | droop, 10 ms, 70 C | 0.5 LSB | | | 0.195 LSB | droop, extracted |
 | droop_fine, 10 ms, 70 C | 0.5 LSB | | | 0.389 LSB | droop, extracted |
 | droop_temperature, 10 ms, 0 C to 70 C | 0.5 LSB | | | 0.0032 to 0.195 LSB | droop, extracted |
 | droop_10sps, 100 ms (stretch) | 0.5 LSB | | | 1.95 LSB, missed | droop, extracted |
 | droop_plain, plain switches | printed | | | 0.213 LSB | droop, schematic copy |
+| droop_10sps_cds, 100 ms, left in the pair's mean (stretch) | 0.5 LSB | | | 0.0026 LSB | droop, extracted |
 | analog power | 30 nW | 4.72 nW | | | power, extracted |
 | power_ranges, fine and coarse (stretch) | 30 nW | 6.92 nW, 3.63 nW | | | power_ranges, extracted |
+| power_cds (stretch) | 30 nW | 3.81 nW | | | power_cds, extracted |
 | offset_sigma (stretch), 20 samples | 3 mV | 2.34 mV | | | offset, extracted |
+| offset_cds_sigma (stretch), the same 20 samples | 3 mV | 0.027 mV, not judged in this run | | | offset, extracted |
 | logic bench failures | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | outputs unknown after reset | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | flow_route | 0 | 0 violations | | | flow, routed |
-| flow_setup, slow and fast library, 5 % derate | 0 ns | 998.4 ns | | | flow, routed |
+| flow_setup, slow and fast library, 5 % derate | 0 ns | 997.97 ns | | | flow, routed |
 | flow_hold, slow and fast library, 5 % derate | 0 ns | 0.247 ns | | | flow, routed |
 | DRC errors, LVS of cdac, droop of the drawn block alone | 0, match, 0.5 LSB | 0, match, met | | | signoff/cdac.toml, extracted |
-| codes_cds_typical, codes_cds_corners | 1 LSB, 2 LSB | not built | | | pending |
 
-All five planted faults were caught in that run: the one-unit bridge misses codes_typical, the Cye unit wired to the bit-4 plate misses dnl, the bit-8 plate whose pull-ups stay on VREF in the fine range misses codes_fine_typical, and both logic faults (sample released on the rising edge, and cdc_core driven from the mode pins instead of the registers) fail the logic bench on every netlist. The layout fault of signoff/cdac.toml (a shorted matching dummy on each node switch) misses droop.
+All six planted faults were caught in that run: the one-unit bridge misses codes_typical (8 LSB), the Cye unit wired to the bit-4 plate misses dnl_nominal (1.19 LSB), the bit-8 plate whose pull-ups stay on VREF in the fine range misses codes_fine_typical (244.5 LSB), the comparator's sense left uninverted in a pol = 1 conversion misses codes_cds_typical (255.75 LSB), and both logic faults (sample released on the rising edge, and cdc_core driven from the mode pins instead of the registers) fail the logic bench on every netlist. The layout fault of signoff/cdac.toml (a shorted matching dummy on each node switch) misses droop.
+
+signoff judged offset_cds_sigma "not measured" in that run, because it read the 0.027 mV sigma as a figure without its unit's prefix. The offset bench now lists offset_cds_mv as printed in mV, and the sigma above is taken from the 20 printed values. It lies at the trip search's resolution (26 to 36 uV), so the pair cancels the offset to within what the bench resolves.
 
 ### Codes in each range
 
@@ -152,10 +159,19 @@ All five planted faults were caught in that run: the one-unit bridge misses code
 | coarse, tt | 1111 | 180, 248, 316, 384, 452 | 181, 249, 317, 385, 453 | 0.554 to 1.026 V | 0.480 to 1.354 V |
 | coarse, ss_cold | 1111 | 132, 191, 251, 310, 369 | 133, 193, 252, 311, 371 | 0.474 to 0.917 V | 0.420 to 1.219 V |
 | coarse, ff_hot | 1111 | 238, 316, 394, 473, 551 | 239, 317, 396, 474, 552 | 0.639 to 1.132 V | 0.527 to 1.487 V |
+| CDS pol = 1, tt | 1000 | 125, 261, 397, 533, 668 | 125, 261, 397, 533, 669 | 0.490 to 1.330 V | 0.444 to 1.296 V |
+| CDS pol = 1, ss_cold | 1000 | 29, 147, 266, 385, 503 | 29, 147, 266, 385, 504 | 0.441 to 1.278 V | 0.398 to 1.167 V |
+| CDS pol = 1, ff_hot | 1000 | 241, 398, 554, 711, 867 | the same | 0.538 to 1.313 V | 0.490 to 1.237 V |
 
 The pressures are 0, 130, 260, 390 and 520 mmHg in the base and coarse ranges and 0, 65, 130, 195 and 260 mmHg in the fine range (conversion benches, extracted, and the model beside them). The fine range converts 2.10 codes/mmHg at tt and the coarse range 0.52, against 1.05 in the base range. The trim search brings the fine range's code at 0 mmHg to 207 to 231 against its target of 220, in one conversion at tt and two at ss_cold and ff_hot. In the coarse range the trim reaches 112 codes at most, so every corner ends at trim = 1111, 112 codes above its code at trim = 1000. The model agrees with the transistors within 1 LSB in every range and corner but the coarse range at ss_cold and ff_hot, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. model_agreement judges the base range only.
 
+In CDS (conversion_cds, base range, trim = 1000) each pressure converts a pol = 0 and a pol = 1 pair. The pol = 0 codes equal the base range's, and the pol = 1 codes lie one or two codes above them, which is the comparator's offset entering the two polarities with opposite signs. The pair means at tt are 124, 260, 396, 532 and 667.5, and the host's fit through them leaves 0.375 LSB at tt, 0.625 LSB at ss_cold and 0.375 LSB at ff_hot. The model's pair means lie within 0.5 LSB of the transistors' at every corner. The X and Y columns of the CDS rows run from the end of the sample through the next sample's start. X's lowest point comes for a few nanoseconds at the cycle 1 edge, where the drive falls ahead of the plates that the MSB trial raises, as at the base range's swap back, and its highest when the plates return to the next sample's start vector on the edge where sampling begins. Through the bit decisions alone a pol = 0 conversion keeps X within 0.637 to 1.076 V at tt and a pol = 1 conversion within 0.490 to 1.100 V.
+
+CDS works in the other ranges too. In the fine range the trim search picks 1000, 1011 and 0100 at tt, ss_cold and ff_hot, as the fine range's own bench does, and the fit through the pair means leaves 0.25, 0.25 and 0.625 LSB. In the coarse range the search ends at 1111 at every corner and the fit leaves 0.375, 0.25 and 0.25 LSB. The model's pair means lie within 1 LSB of the transistors' (`make cds-ranges` at commit 152fa4e, whose circuits are those of 5f516af, extracted).
+
 Through the conversion and the swap back at its end, DRVS stays between -0.061 V and 2.171 V at ff_hot in the base range (VDD + 0.19 V for about 2 ns at the swap back), and DRVR between -0.043 V and 2.033 V. The drive_switch testbench alone gives a smaller excursion, because it has no DAC plates returning to the start vector beside it.
+
+DRVS and vdac are passed by pfets whose n-wells sit on VREF, so every conversion bench prints the largest rise of each above VREF. DRVS rises 0.127 V above VREF at tt, 0.152 V at ss_cold and 0.207 V at ff_hot in the base range, 0.110 to 0.119 V in the fine range and 0.073 to 0.095 V in CDS, all at a drive swap and for a few nanoseconds. In the coarse range DRVS swings to VCM and stays below VREF. vdac rises at most 35 mV above VREF, at ff_hot. At range changes, which no CI bench makes, the review of the ranges measured DRVS 0.18 V above VREF for 3 to 5 ns at a change from the fine to the coarse range (tt) and vdac 55 mV above it at ss_cold at a change from the coarse to the base range. These junctions are therefore forward biased by up to about 0.2 V for nanoseconds, well short of conduction.
 
 ### Sensor spread and carries
 
@@ -165,7 +181,7 @@ At tt the transistor transitions lie within 0.28 LSB of the model's at 255/256 a
 
 ### Power
 
-The analog power at tt is 1.10 nW from VDDA, 3.60 nW from VREF and 0.03 nW from VCM, each the delivered charge times its source's voltage. In the fine range it is 6.92 nW (4.86 nW from VDDA, 1.60 nW from VREF, 0.46 nW from VCM), because the comparator then charges about 1 pF more on each drain at every decision, and in the coarse range 3.63 nW. The logic interface buffers draw 0.29 nW from VDDD, which is reported apart (power and power_ranges, extracted). The routed SAR logic draws 4.29 nW at 1.1 kHz in OpenSTA's report at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00 and trim = 1000 (flow, routed). The whole macro therefore takes 9.30 nW at tt in the base range (analog power, pin buffers and logic), 93.0 pJ a conversion at 100 S/s, and 149 fJ a conversion step. The step divides the energy of a conversion by 2 to the power of 9.28 effective bits, which are 10 bits less log2 of the model's code noise at tt (0.4749 LSB) over that of quantization alone (0.289 LSB).
+The analog power at tt is 1.10 nW from VDDA, 3.60 nW from VREF and 0.03 nW from VCM, each the delivered charge times its source's voltage. In the fine range it is 6.92 nW (4.86 nW from VDDA, 1.60 nW from VREF, 0.46 nW from VCM), because the comparator then charges about 1 pF more on each drain at every decision, and in the coarse range 3.63 nW. In CDS it is 3.81 nW (1.08 nW from VDDA, 2.63 nW from VREF, 0.10 nW from VCM), because the drive swaps once a conversion instead of twice. The drive's share, the charge that range_switch passes into vdrv times the level it comes from, is 1.51 nW in the base range and 0.75 nW in CDS (0.23 nW in the coarse range, whose drive swings to VCM). The logic interface buffers draw 0.28 to 0.31 nW from VDDD, which is reported apart (power, power_ranges and power_cds, extracted). The routed SAR logic draws 4.97 nW at 1.1 kHz in OpenSTA's report at the typical library (25 C, 1.8 V), with the switching activity of ten conversions from a gate-level run with the mode pins held at fsr = 00, trim = 1000 and cds = 0, and 5.05 nW with cds = 1 held (flow, routed). The whole macro therefore takes 9.98 nW at tt in the base range (analog power, pin buffers and logic), 99.8 pJ a conversion at 100 S/s, and 160 fJ a conversion step, and 9.14 nW in CDS. The step divides the energy of a conversion by 2 to the power of 9.28 effective bits, which are 10 bits less log2 of the model's code noise at tt (0.4749 LSB) over that of quantization alone (0.289 LSB).
 
 ### Comparator
 
@@ -173,17 +189,28 @@ The comparator noise estimate is 178 uV rms at tt, 155 uV at ss_cold and 210 uV 
 
 The offset sigma is 2.34 mV over the 20 fixed-seed samples (offset, extracted). It was 2.60 mV in the run of commit 459080c and 2.04 mV in the CI run of commit 7283adc. ngspice draws each device's mismatch in netlist order, so every change ahead of the comparator in the netlist gives it new draws, and 20 samples estimate a sigma to about 16 %. The fine range's switched capacitors in the comparator moved the draws after 459080c, and the decode devices added to trim_driver after commit 33d4cd1 moved them again. `make offset-100` runs 100 samples at tt. At commit 33d4cd1, whose circuit is that of 7283adc, it gave a sigma of 2.08 mV (95 % interval 1.83 to 2.42 mV) and a mean of 0.52 mV, with samples from -2.82 mV to 6.36 mV (offset, extracted). The 2.34 mV of this run's new draws lies inside that interval.
 
+The same 20 samples give the offset left in the mean of a pol = 0 and a pol = 1 decision. The offset bench repeats its trip search with the macro held as a pol = 1 conversion holds code 454 (the drive low, every dac pin inverted), and prints half the difference of the two trip points, which is what the pair's mean carries at X (offset, extracted).
+
+| Figure, 20 samples at tt | Sigma | Mean | Range |
+|---|---|---|---|
+| offset_mv, one decision | 2.34 mV | 0.17 mV | -4.72 to 4.74 mV |
+| offset_cds_mv, the pair's mean | 0.027 mV | -0.012 mV | -0.065 to 0.036 mV |
+
+The pair's residue lies at the resolution of the trip search (26 to 36 uV), so the bench shows the offset cancelled to within what it resolves. In the model the pair brings the code noise from 0.47 LSB to 0.33 LSB at tt, 0.45 to 0.32 LSB at ss_cold and 0.51 to 0.36 LSB at ff_hot, because two conversions average their noise (model, comparator noise an estimate from .noise).
+
 ### Droop
 
 X sets the droop at every temperature, now that CZ carries 128 units. Each node carries one 0.42/0.15 um drain, which leaks about 68 fA at ff_hot and 70 C on X, Y and Z alike, and no junction balances it, so no figure rests on two unlike junctions cancelling. Droop falls steadily with temperature, from 0.195 LSB at 70 C to 0.074 LSB at 60 C, 0.028 LSB at 50 C, 0.011 LSB at 40 C and 0.0032 LSB at 0 C. In the fine range X droops 0.389 LSB and Z 0.387 LSB over 10 ms, each against the fine range's LSB at X, and Y 0.012 LSB. The difference X - Z, which is what the comparator sees, drifts 0.0010 LSB in the base range and 0.0021 LSB in the fine range because both nodes leak alike. The copy with plain switches droops 0.213 LSB, because every node is sampled at VCM and the purge of the middle node changes only the channel current. Over 100 ms the droop is 1.95 LSB, so the stretch row at 10 S/s is missed (droop, extracted, with the junction currents from the same bench).
+
+In CDS the mean of a pair cancels the drift that both polarities share. The droop bench holds a second copy of the drawn array at the mirrored levels of a pol = 1 conversion (the drive and every plate at the other rail, so X and Y sit as far from VCM on the other side) and prints the half sum and half difference of each node's drift. Over 100 ms at ff_hot and 70 C, X drifts 1.943 LSB and Z 1.936 LSB alike in both polarities, so one conversion's code moves by the 0.0103 LSB of X - Z, and 0.0026 LSB is left in the pair's mean (droop_10sps_cds). Over 10 ms the pair leaves 0.0003 LSB. M1's channel carries about 1e-26 A against about 68 fA of junction current, so no side-dependent channel leakage shows. The part left is mostly the bench's gmin of 1e-15 S across each junction, which pulls harder at the higher level. A rerun of the deck with gmin at 1e-17 S while the bench was built brought X's part down to about 0.0001 LSB, so 0.0026 LSB is an upper bound set by the bench. droop_10sps itself stays each node's own droop, 1.95 LSB.
 
 ### Array and logic
 
 On the extracted array the LSB side weighs 0.9998 of one MSB unit at tt, the coupling from X to Y beyond the bridge is -0.111 fF, and the trim groups weigh 3.998, 1.999, 1.000 and 1.000 units (weights, `signoff sim signoff/cdac.toml weights --corner tt` at commit 4dee9e1, extracted, whose layout differs from this run's only in the node switches' node-side drain, then 0.29 um long). C_X is 7.45 pF and C_Z 8.90 pF at tt with the sensor at 0 mmHg (model bench).
 
-The SAR logic synthesises to 160 cells and routes to 183 besides tap and fill cells, among them 41 registers, 42 timing repair buffers and 5 clock buffers (flow, routed). Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by a code register's path back to its own input at the fast corner (0.896 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
+The SAR logic synthesises to 213 cells and routes to 244 besides tap and fill cells, among them 45 registers, 49 timing repair buffers and 5 clock buffers (flow, routed). The polarity added 4 registers and about 50 gates to the logic of the ranges (160 cells synthesised and 183 routed at commit 6bab79e). Setup slack is set by the 1 us bound that the SDC puts on rst_n and the mode pins, and hold slack by the fast corner (0.908 ns at the slow corner). Both corners use the flow's own parasitic extraction, because the kit's flow has one set of extraction rules.
 
-signoff/pending holds the two CDS rows and the CDS fault, because correlated double sampling is not built yet.
+signoff/pending is empty: every row, cell and fault of the specification is built and met, except the stretch row droop_10sps, which gates nothing and is printed as missed.
 
 ## Using it
 
@@ -197,6 +224,22 @@ The project needs `signoff`, the sign-off command of this design flow, which jud
 
 Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Magic, Netgen, KLayout (and its Python module, through `PYTHON_EXE`, for the layout plot), Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and OpenSTA, the sky130A kit under `PDK_ROOT`, and Python 3 with pytest. `.ci/run` checks for the tools and installs pytest. The datasheet's curves also need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
-`make crossings` runs each block's bench, the droop bench and the conversion in the base and fine ranges at three corners that cross the specification's pairings (Range crossings in the documentation). `make spread` converts in the base range with the sensor's base capacitance 60 fF low and high, before and after the trim. `make carries` bisects the transistor transitions around the carries 255/256 and 511/512 beside the model's. `make offset-100` runs the offset over 100 samples. None of them is part of CI.
+`make crossings` runs each block's bench, the droop bench and the conversion in the base and fine ranges and in CDS at three corners that cross the specification's pairings (Range crossings in the documentation). `make spread` converts in the base range with the sensor's base capacitance 60 fF low and high, before and after the trim. `make carries` bisects the transistor transitions around the carries 255/256 and 511/512 beside the model's. `make offset-100` runs the offset over 100 samples. `make cds-ranges` converts CDS pairs in the fine and coarse ranges, each after its trim search at 0 mmHg. None of them is part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 6bab79e took 1931 s on 8 cores, against an aim of 30 minutes, so the aim is missed by 131 s. In signoff/jackdaw.toml the spec rows took 632 s and the planted faults 1052 s, because signoff runs each fault's rows one simulation at a time and the Cye fault reruns the model at three corners over 10 samples. No other simulation shared the machine during that run. The run of commit 7283adc took 3434 s with other runs beside it, and the CI run of commit e94d9fc failed because one conversion at tt stalled for 30 minutes (Conversion stalled on a supply's branch current in the design failures).
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 5f516af took 1586 s on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. In signoff/jackdaw.toml the spec rows took 981 s and the planted faults 376 s. The CI run of commit 6bab79e, before CDS, took 1931 s, with 632 s of spec rows and 1052 s of faults, most of it the Cye fault rerunning the model at three corners over 10 samples. That fault is now judged on the nominal array's DNL at tt (dnl_nominal), one model run, and the power decks save only the vectors that they read. The dnl row keeps its three corners and 10 samples, and every row, corner, sample count and fault of the earlier run is still run.
+
+| Bench | Before | After | How it was timed |
+|---|---|---|---|
+| whole CI | 1931 s (6bab79e) | 1586 s (5f516af) | `.ci/run`, wall time |
+| spec rows of signoff/jackdaw.toml | 632 s | 981 s | CI runs, signoff's report |
+| planted faults | 1052 s | 376 s | CI runs, signoff's report |
+| Cye fault | about 1000 s, model at 3 corners over 10 samples | 115 s, model at tt | CI runs, the fault's run folder |
+| power | 108 s | 96 to 101 s | `signoff sim ... -j 1` at tt on a shared machine |
+| power_ranges, two runs | 212 s | 190 s | the same |
+| power_cds | | 95 to 99 s | the same |
+| offset, 3 samples | 104 s | 182 s, two trip searches a sample | the same |
+| model, no sample | 42 s | 42 to 44 s | the same |
+| droop, seven runs | 67 s | 90 s, with the mirrored copy | the same |
+| logic, flow | 2.2 s, 2.4 s | 2.7 s, 3.5 s | the same |
+
+In the CI run of 5f516af signoff ran the benches side by side on the 8 cores, and the longest single run of each was 115 s for conversion, 446 s for conversion_fine, 467 s for conversion_coarse, 346 s for conversion_cds, 111 s for model, 114 s for offset, 79 s for droop, 176 s for power, 182 s for power_ranges and 148 s for power_cds. The faults also ran side by side, from 115 s (Cye) to 374 s (mode_pins_to_core, whose build reroutes the logic). The run of commit 7283adc took 3434 s with other runs beside it, and the CI run of commit e94d9fc failed because one conversion at tt stalled for 30 minutes (Conversion stalled on a supply's branch current in the design failures).
