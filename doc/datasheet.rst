@@ -914,7 +914,7 @@ Each range is converted at five equally spaced pressures over its window, after 
      - 55 mV
      -
 
-The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. Around the carries at tt, ``make carries`` (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
+The fit error is the largest distance of a code from the host's two-point fit. The fit passes through two whole codes at the ends of four equal pressure steps, so the fit error comes in steps of 0.25 LSB, and it includes the quantization of the inner codes and of both fit points. The model converts the same pressures from block runs at the same corner. The specification judges its agreement with the transistors in the base range only, and in the other ranges the table gives the largest difference between the printed codes. The model lies within 1 LSB of the transistors everywhere except in the coarse range, where it reads 2 LSB high at 130 and 520 mmHg at ss_cold and at 260 mmHg at ff_hot. Around the carries at tt, ``make carries`` at commit 7283adc (bisected to 0.02 LSB, extracted) places the transistor transitions within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512.
 
 INL and DNL are taken in the base range by code density over a slow ramp from 0 to 520 mmHg with 16 points a code, so 0.0625 LSB is their resolution. The DAC's linearity in its own LSB does not depend on the level its plates swing to, so INL and DNL in LSB hold in every range.
 
@@ -1031,4 +1031,4 @@ The offset trim only places the window, in whole steps chosen at 0 mmHg. The hos
 
 In the coarse range the trim raises the code by at most 112 codes, seven steps of 16, so the target of 350 at 0 mmHg cannot be met. The trim search ends at trim = 1111 at every corner, with the code at 0 mmHg between 132 and 238.
 
-The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon. In the base range at trim = 1000 the lowest code is 27 (ss_cold, 0 mmHg) and the highest 866 (ff_hot, 520 mmHg), which leaves 27 codes below the window and 157 above it, up to the top code 1023. With the sensor's base capacitance 60 fF low or high, the host's trim keeps at least 188 codes at each end (``make spread``, ss_cold and ff_hot, extracted).
+The extracted netlist keeps about 3.5 fF from each unit's top-plate contact to its own bottom plate, which the MIM's top plate screens on silicon. The codes in this datasheet therefore sit about 40 codes below those expected on silicon. In the base range at trim = 1000 the lowest code is 27 (ss_cold, 0 mmHg) and the highest 866 (ff_hot, 520 mmHg), which leaves 27 codes below the window and 157 above it, up to the top code 1023. With the sensor's base capacitance 60 fF low or high, the host's trim keeps at least 188 codes at each end (``make spread`` at commit 7283adc, ss_cold and ff_hot, extracted).

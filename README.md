@@ -175,9 +175,9 @@ DRVS and vdac are passed by pfets whose n-wells sit on VREF, so every conversion
 
 ### Sensor spread and carries
 
-With the sensor's base capacitance 60 fF low, the base range at trim = 1000 leaves 2 codes at 0 mmHg at ss_cold, and the host's trim (1110) brings that code to 194 with 669 at 520 mmHg. With it 60 fF high at ff_hot, trim = 1000 leaves 124 codes above 520 mmHg, and trim 0110 gives 208 and 835. At every corner and sensor of the run, the trimmed window keeps at least 188 codes at each end (`make spread`, ss_cold and ff_hot, extracted).
+With the sensor's base capacitance 60 fF low, the base range at trim = 1000 leaves 2 codes at 0 mmHg at ss_cold, and the host's trim (1110) brings that code to 194 with 669 at 520 mmHg. With it 60 fF high at ff_hot, trim = 1000 leaves 124 codes above 520 mmHg, and trim 0110 gives 208 and 835. At every corner and sensor of the run, the trimmed window keeps at least 188 codes at each end (`make spread` at commit 7283adc, ss_cold and ff_hot, extracted).
 
-At tt the transistor transitions lie within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512. Codes 255 and 511 are 0.83 and 0.90 LSB wide on the transistors against 0.88 and 0.95 LSB in the model, so the code below each carry is 0.05 LSB narrower on the transistors (`make carries`, bisected to 0.02 LSB, extracted).
+At tt the transistor transitions lie within 0.28 LSB of the model's at 255/256 and within 0.04 LSB at 511/512. Codes 255 and 511 are 0.83 and 0.90 LSB wide on the transistors against 0.88 and 0.95 LSB in the model, so the code below each carry is 0.05 LSB narrower on the transistors (`make carries` at commit 7283adc, bisected to 0.02 LSB, extracted).
 
 ### Power
 
