@@ -10,6 +10,11 @@ def found(value=1e-5, **changes):
     return values
 
 
+def write_run(folder, monkeypatch, values):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+
+
 def test_droop_is_drift_over_own_step_and_z_uses_x():
     table = droop.droops(found(dv_t_lo_x_10ms=-1e-4, dv_t_lo_y_10ms=5e-3, dv_t_lo_z_10ms=2e-4))
     assert table["t", "lo", "x", "10ms"] == pytest.approx(0.5)
@@ -76,8 +81,7 @@ def test_fine_step_of_wrong_sign_fails():
 
 def test_main_prints_the_fine_figure(tmp_path, monkeypatch, capsys):
     values = found(dv_t_hi_z_10ms=-6e-5, dv_t_lo_x_10ms=2e-5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    write_run(tmp_path, monkeypatch, values)
     droop.main(list(droop.COPIES))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["droop_fine_lsb"]) == pytest.approx(0.6)
@@ -88,8 +92,7 @@ def test_main_prints_the_fine_figure(tmp_path, monkeypatch, capsys):
 def test_missing_fine_step_fails(tmp_path, monkeypatch):
     values = found()
     del values["lsb_y_fine"]
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    write_run(tmp_path, monkeypatch, values)
     with pytest.raises(droop.ngspice.SimulationError):
         droop.main(list(droop.COPIES))
 
@@ -126,8 +129,7 @@ def test_main_prints_the_pair_beside_the_node_figure(tmp_path, monkeypatch, caps
     # the shared junction drift of 1 LSB on x and z leaves nothing in the pair, the side-dependent part stays
     values = found(0.0, dv_t_hi_x_100ms=-2.2e-4, dv_mirror_hi_x_100ms=-1.8e-4, dv_t_hi_z_100ms=-2e-4, dv_mirror_hi_z_100ms=-2e-4,
                    dv_t_hi_xz_100ms=-0.2e-4, dv_mirror_hi_xz_100ms=0.2e-4)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    write_run(tmp_path, monkeypatch, values)
     droop.main(list(droop.COPIES))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["droop_100ms_lsb"]) == pytest.approx(1.1)
@@ -140,14 +142,12 @@ def test_main_prints_the_pair_beside_the_node_figure(tmp_path, monkeypatch, caps
 def test_missing_mirror_drift_fails(tmp_path, monkeypatch):
     values = found()
     del values["dv_mirror_hi_xz_100ms"]
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    write_run(tmp_path, monkeypatch, values)
     with pytest.raises(droop.ngspice.SimulationError):
         droop.main(list(droop.COPIES))
 
 
 def test_mirror_without_t_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in found().items()))
+    write_run(tmp_path, monkeypatch, found())
     with pytest.raises(ValueError):
         droop.main(["s", droop.MIRROR])
