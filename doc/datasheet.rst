@@ -632,7 +632,7 @@ Each range is converted at five equally spaced pressures over its window, after 
      - model, estimate
    * - Comparator offset sigma left in the pair's mean, the offset row's 20 samples (stretch row)
      - 3 mV
-     - 0.027 mV, not judged in this run (2.34 mV without the pair)
+     - 0.027 mV, judged in the CI run of 27822df (2.34 mV without the pair)
      -
      -
      - extracted
@@ -975,7 +975,7 @@ CDS in the fine and coarse ranges is not part of CI. ``make cds-ranges`` ran it 
 
 The code noise of the pair means comes from the model, which converts its slow ramp in both polarities, each with its own noise draws, and takes the rms distance of each mean from the input. It is 0.32 to 0.36 LSB over the corners, against 0.45 to 0.51 LSB for one conversion, with the comparator noise again an estimate from .noise. A noiseless converter gives 0.289 LSB there when its two polarities read alike and 0.144 LSB when they lie half an LSB apart.
 
-The offset bench runs its trip search on each of the 20 mismatch samples a second time, with the macro held as a pol = 1 conversion holds it, and prints half the difference of the two trip points (offset_cds_mv), which is the offset left in the pair's mean. Over the 20 samples its sigma is 0.027 mV, against 2.34 mV for one conversion, with a mean of -0.012 mV and the largest sample 0.065 mV in magnitude. That sigma lies at the trip search's resolution, 26 uV in pol = 1 and 36 uV in pol = 0, and the pair cancels the offset to within what the bench resolves. signoff reported the stretch row offset_cds_sigma as not measured in that run, because it took 0.027 for a figure that had lost its unit's prefix, so the row was not judged there. The sigma above is computed from the 20 printed values, and the offset bench's configuration now lists offset_cds_mv as printed in mV.
+The offset bench runs its trip search on each of the 20 mismatch samples a second time, with the macro held as a pol = 1 conversion holds it, and prints half the difference of the two trip points (offset_cds_mv), which is the offset left in the pair's mean. Over the 20 samples its sigma is 0.027 mV, against 2.34 mV for one conversion, with a mean of -0.012 mV and the largest sample 0.065 mV in magnitude. That sigma lies at the trip search's resolution, 26 uV in pol = 1 and 36 uV in pol = 0, and the pair cancels the offset to within what the bench resolves. signoff reported the stretch row offset_cds_sigma as not measured in that run, because it took 0.027 for a figure that had lost its unit's prefix, so the row was not judged there. The sigma above is computed from the 20 printed values, and the offset bench's configuration now lists offset_cds_mv as printed in mV. The CI run of commit 27822df judged the row and met it with the same 0.027 mV.
 
 In CDS the droop bench holds a second copy of the drawn array at the levels of a pol = 1 conversion, with the drive and every plate at the other rail, and half the difference between the two copies' drift of X - Z is the code error left in the pair's mean. Over 100 ms at ff_hot and 70 C, X droops 1.946 LSB by its own step and Z nearly as much, so one conversion's code moves by only the 0.0103 LSB of X - Z, and the pair's mean keeps 0.0026 LSB, which meets the stretch row at 10 S/s. Over 10 ms the mean keeps 0.0003 LSB. Most of what is left comes from the bench's gmin of 1e-15 S across each junction, which draws more current at the higher level. A rerun of the deck with gmin at 1e-17 S, made while the bench was built, brought X's part down to about 0.0001 LSB, so 0.0026 LSB is an upper bound set by the bench. The stretch row droop_10sps stays each node's own droop and is still missed at 1.946 LSB.
 

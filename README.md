@@ -134,7 +134,7 @@ Each figure below comes from the CI run (`.ci/run` from a fresh clone with an em
 | power_ranges, fine and coarse (stretch) | 30 nW | 6.92 nW, 3.63 nW | | | power_ranges, extracted |
 | power_cds (stretch) | 30 nW | 3.81 nW | | | power_cds, extracted |
 | offset_sigma (stretch), 20 samples | 3 mV | 2.34 mV | | | offset, extracted |
-| offset_cds_sigma (stretch), the same 20 samples | 3 mV | 0.027 mV, not judged in this run | | | offset, extracted |
+| offset_cds_sigma (stretch), the same 20 samples | 3 mV | 0.027 mV, judged in the run of 27822df | | | offset, extracted |
 | logic bench failures | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | outputs unknown after reset | 0 | 0 | | | logic, RTL, synthesised and routed netlists |
 | flow_route | 0 | 0 violations | | | flow, routed |
@@ -144,7 +144,7 @@ Each figure below comes from the CI run (`.ci/run` from a fresh clone with an em
 
 All six planted faults were caught in that run: the one-unit bridge misses codes_typical (8 LSB), the Cye unit wired to the bit-4 plate misses dnl_nominal (1.19 LSB), the bit-8 plate whose pull-ups stay on VREF in the fine range misses codes_fine_typical (244.5 LSB), the comparator's sense left uninverted in a pol = 1 conversion misses codes_cds_typical (255.75 LSB), and both logic faults (sample released on the rising edge, and cdc_core driven from the mode pins instead of the registers) fail the logic bench on every netlist. The layout fault of signoff/cdac.toml (a shorted matching dummy on each node switch) misses droop.
 
-signoff judged offset_cds_sigma "not measured" in that run, because it read the 0.027 mV sigma as a figure without its unit's prefix. The offset bench now lists offset_cds_mv as printed in mV, and the sigma above is taken from the 20 printed values. It lies at the trip search's resolution (26 to 36 uV), so the pair cancels the offset to within what the bench resolves.
+signoff judged offset_cds_sigma "not measured" in that run, because it read the 0.027 mV sigma as a figure without its unit's prefix. The offset bench now lists offset_cds_mv as printed in mV, and the sigma above is taken from the 20 printed values. The CI run of commit 27822df judged the row and met it with the same 0.027 mV. It lies at the trip search's resolution (26 to 36 uV), so the pair cancels the offset to within what the bench resolves.
 
 ### Codes in each range
 
@@ -226,7 +226,7 @@ Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Mag
 
 `make crossings` runs each block's bench, the droop bench and the conversion in the base and fine ranges and in CDS at three corners that cross the specification's pairings (Range crossings in the documentation). `make spread` converts in the base range with the sensor's base capacitance 60 fF low and high, before and after the trim. `make carries` bisects the transistor transitions around the carries 255/256 and 511/512 beside the model's. `make offset-100` runs the offset over 100 samples. `make cds-ranges` converts CDS pairs in the fine and coarse ranges, each after its trim search at 0 mmHg. None of them is part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 5f516af took 1586 s on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. In signoff/jackdaw.toml the spec rows took 981 s and the planted faults 376 s. The CI run of commit 6bab79e, before CDS, took 1931 s, with 632 s of spec rows and 1052 s of faults, most of it the Cye fault rerunning the model at three corners over 10 samples. That fault is now judged on the nominal array's DNL at tt (dnl_nominal), one model run, and the power decks save only the vectors that they read. The dnl row keeps its three corners and 10 samples, and every row, corner, sample count and fault of the earlier run is still run.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 5f516af took 1586 s on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. The CI run of commit 27822df, whose circuits, benches and figures are those of 5f516af but for the offset bench's as_printed entry, took 1494 s, with 922 s of spec rows and 325 s of faults, and ended SIGNOFF PASS on both configurations. In signoff/jackdaw.toml the spec rows took 981 s and the planted faults 376 s. The CI run of commit 6bab79e, before CDS, took 1931 s, with 632 s of spec rows and 1052 s of faults, most of it the Cye fault rerunning the model at three corners over 10 samples. That fault is now judged on the nominal array's DNL at tt (dnl_nominal), one model run, and the power decks save only the vectors that they read. The dnl row keeps its three corners and 10 samples, and every row, corner, sample count and fault of the earlier run is still run.
 
 | Bench | Before | After | How it was timed |
 |---|---|---|---|
