@@ -329,7 +329,7 @@ The testbenches feed the supplies through 10 ohm, VREF through 1 kohm and VCM th
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Every figure below comes from the CI run of commit 5f516af (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt, routes the SAR logic and then runs ``signoff run`` on signoff/cdac.toml and signoff/jackdaw.toml), unless another run is named beside it. Both configurations ended SIGNOFF PASS in that run, with all 23 rows of signoff/jackdaw.toml that are not stretch rows met and all six planted faults caught. Every row below met its limit except the stretch rows for droop over 100 ms in the base mode, which are missed at 60 C and 70 C, and the stretch row for the offset left in a CDS pair, which that run did not judge (Correlated double sampling, below).
+Limits are the specification's. Every figure below comes from the CI run of commit 5f516af (``.ci/run`` from a fresh clone with an empty HOME, which runs each block's own testbench at tt, routes the SAR logic and then runs ``signoff run`` on signoff/cdac.toml and signoff/jackdaw.toml), unless another run is named beside it. Both configurations ended SIGNOFF PASS in that run, with all 23 rows of signoff/jackdaw.toml that are not stretch rows met and all six planted faults caught. Every row below met its limit except the stretch rows for droop over 100 ms in the base mode, which are missed at 60 C and 70 C, and the stretch row for the offset left in a CDS pair, which that run did not judge and the CI run of commit 27822df met (Correlated double sampling, below).
 
 Each figure gives its view. "Extracted" means that the DAC array with its T-switches (cdac) is its extracted layout and every other block its schematic. "Schematic" means that every block is its schematic. "Model" means the Python model of the converter, whose parameters come from block runs of the extracted array and the schematic comparator at the same corner and mismatch sample. "Routed" means the SAR logic as placed and routed by the kit's stock OpenROAD flow. "Drawn layout" means the DAC array alone, as signoff/cdac.toml checks it.
 
