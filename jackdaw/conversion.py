@@ -3,7 +3,7 @@
 import os
 import shutil
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -79,8 +79,9 @@ class Mode:
     cds: int = 0
 
     @property
-    def conversions(self):
-        return 2 if self.cds else 1
+    def prefixes(self):
+        """Prefix of each conversion's measures, one a conversion of the run."""
+        return PREFIXES if self.cds else PREFIXES[:1]
 
 
 MODES = {
@@ -89,9 +90,8 @@ MODES = {
     "coarse": Mode("coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD),
     "spread": Mode("spread", 0, (0, 520), target=200, release=500e-6, lead=PERIOD),
     "cds": Mode("cds", 0, codes.PRESSURES_MMHG, release=500e-6, lead=PERIOD, cds=1),
-    "cds_fine": Mode("cds_fine", 1, (0, 65, 130, 195, 260), target=220, trim_step_codes=64.0, release=500e-6, lead=PERIOD, cds=1),
-    "cds_coarse": Mode("cds_coarse", 2, codes.PRESSURES_MMHG, target=350, trim_step_codes=16.0, release=500e-6, lead=PERIOD, cds=1),
 }
+MODES.update({f"cds_{name}": replace(MODES[name], name=f"cds_{name}", cds=1) for name in ("fine", "coarse")})
 SPREAD_FF = (-60, 60)
 TRIM_MIDDLE = 8
 TRIM_TRIALS = 4
@@ -100,7 +100,7 @@ SENSOR_BASE = 1.6e-12
 
 def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDDLE, sensor_base=SENSOR_BASE):
     blocks = []
-    for index, prefix in enumerate(PREFIXES[:mode.conversions]):
+    for index, prefix in enumerate(mode.prefixes):
         start = 11 * index * PERIOD + mode.lead
         read = start + 11.25 * PERIOD
         middle = start + 5.25 * PERIOD
@@ -109,7 +109,7 @@ def deck(pressure, header, netlist, max_step, mode=MODES["base"], trim=TRIM_MIDD
         blocks.append(CONVERSION_MEASURES.format(index=index + 1, prefix=prefix, reads=reads, held=held,
                                                  hold=f"{start + 0.5 * PERIOD + 1e-6:.6e}", end=f"{start + 11.1 * PERIOD:.6e}",
                                                  decided=f"{start + 10.9 * PERIOD:.6e}"))
-    last = 11 * mode.conversions * PERIOD + mode.lead
+    last = 11 * len(mode.prefixes) * PERIOD + mode.lead
     return DECK.format(pressure=pressure, header=header, netlist=netlist, root=ROOT, stop=f"{last + 0.3 * PERIOD:.6e}",
                        max_step=max_step, measures="\n".join(blocks), start=f"{mode.lead:.6e}", end=f"{last + 0.1 * PERIOD:.6e}",
                        fsr=mode.fsr, trim=trim, cds=mode.cds, release=f"{mode.release:.6e}", sensor_base=f"{sensor_base:.6e}")
@@ -129,7 +129,7 @@ def check_mode(found, supply, mode, trim, pressure):
 
     With cds the pair must come as pol = 0 then pol = 1. The core's range pins read 00 for fsr = 11.
     """
-    for index, prefix in enumerate(PREFIXES[:mode.conversions]):
+    for index, prefix in enumerate(mode.prefixes):
         if codes.code_from_bits([found[f"{prefix}valid"]], supply) != 1:
             raise ngspice.SimulationError(f"{pressure} mmHg: no valid code when conversion {index + 1} is read")
         fsr, held_trim, tag, polarity = registered(found, supply, prefix)
@@ -150,11 +150,11 @@ def convert(pressure, folder, header, netlist, supply, library, max_step="2u", m
     path = folder / "conversion.sp"
     path.write_text(deck(pressure, header, netlist, max_step, mode, trim, sensor_base))
     text = ngspice.run(path, folder / "conversion.log")
-    names = [prefix + name for prefix in PREFIXES[:mode.conversions]
+    names = [prefix + name for prefix in mode.prefixes
              for name in BITS + TAGS + EXTREMES + [f"held_{held}" for held in HELD_FSR + HELD_TRIM]]
     found = ngspice.values(text, names + RISES)
     check_mode(found, supply, mode, trim, pressure)
-    pair = tuple(codes.code_from_bits([found[prefix + name] for name in BITS], supply) for prefix in PREFIXES[:mode.conversions])
+    pair = tuple(codes.code_from_bits([found[prefix + name] for name in BITS], supply) for prefix in mode.prefixes)
     found["pair"] = pair
     return (pair[0] if len(pair) == 1 else sum(pair) / 2), found
 
@@ -221,10 +221,10 @@ def main(mode):
     for pressure, error in zip(mode.pressures, errors):
         print(f"error_{pressure}mmhg_lsb = {error:.4f}")
     for node in ("x", "y", "drvs", "drvr"):
-        print(f"{node}_lowest_v = {min(found[f'{prefix}{node}_min'] for _, found in converted for prefix in PREFIXES[:mode.conversions]):.4f}")
-        print(f"{node}_highest_v = {max(found[f'{prefix}{node}_max'] for _, found in converted for prefix in PREFIXES[:mode.conversions]):.4f}")
+        print(f"{node}_lowest_v = {min(found[f'{prefix}{node}_min'] for _, found in converted for prefix in mode.prefixes):.4f}")
+        print(f"{node}_highest_v = {max(found[f'{prefix}{node}_max'] for _, found in converted for prefix in mode.prefixes):.4f}")
     for node in ("x", "y"):
-        for polarity, prefix in enumerate(PREFIXES[:mode.conversions]):
+        for polarity, prefix in enumerate(mode.prefixes):
             name = f"{node}_pol{polarity}" if mode.cds else node
             print(f"{name}_decisions_lowest_v = {min(found[f'{prefix}{node}_decisions_min'] for _, found in converted):.4f}")
             print(f"{name}_decisions_highest_v = {max(found[f'{prefix}{node}_decisions_max'] for _, found in converted):.4f}")
