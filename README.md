@@ -226,7 +226,7 @@ Besides it: ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator, xschem, Mag
 
 `make crossings` runs each block's bench, the droop bench and the conversion in the base and fine ranges and in CDS at three corners that cross the specification's pairings (Range crossings in the documentation). `make spread` converts in the base range with the sensor's base capacitance 60 fF low and high, before and after the trim. `make carries` bisects the transistor transitions around the carries 255/256 and 511/512 beside the model's. `make offset-100` runs the offset over 100 samples. `make cds-ranges` converts CDS pairs in the fine and coarse ranges, each after its trim search at 0 mmHg. None of them is part of CI.
 
-The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 5f516af took 1586 s on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. The CI run of commit 27822df, whose circuits, benches and figures are those of 5f516af but for the offset bench's as_printed entry, took 1494 s, with 922 s of spec rows and 325 s of faults, and ended SIGNOFF PASS on both configurations. In signoff/jackdaw.toml the spec rows took 981 s and the planted faults 376 s. The CI run of commit 6bab79e, before CDS, took 1931 s, with 632 s of spec rows and 1052 s of faults, most of it the Cye fault rerunning the model at three corners over 10 samples. That fault is now judged on the nominal array's DNL at tt (dnl_nominal), one model run, and the power decks save only the vectors that they read. The dnl row keeps its three corners and 10 samples, and every row, corner, sample count and fault of the earlier run is still run.
+The CI run (`.ci/run` from a fresh clone, with an empty HOME) of commit 5f516af took 1586 s on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. The CI run of commit 27822df, whose circuits, benches and figures are those of 5f516af but for the offset bench's as_printed entry, took 1494 s, with 922 s of spec rows and 325 s of faults, and ended SIGNOFF PASS on both configurations. The CI run of commit d2fb0d3, after a refactoring of the conversion bench's runner that leaves its decks and figures unchanged, took 1502 s (925 s of spec rows, 338 s of faults) and ended SIGNOFF PASS on both configurations. In signoff/jackdaw.toml the spec rows took 981 s and the planted faults 376 s. The CI run of commit 6bab79e, before CDS, took 1931 s, with 632 s of spec rows and 1052 s of faults, most of it the Cye fault rerunning the model at three corners over 10 samples. That fault is now judged on the nominal array's DNL at tt (dnl_nominal), one model run, and the power decks save only the vectors that they read. The dnl row keeps its three corners and 10 samples, and every row, corner, sample count and fault of the earlier run is still run.
 
 | Bench | Before | After | How it was timed |
 |---|---|---|---|
